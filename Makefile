@@ -1,0 +1,38 @@
+# tavsense
+
+IVERILOG := iverilog -g2012 -Wall
+RTL := rtl/tav_ctrl.sv
+SMOKE := build/smoke
+
+# ngspice lowers the case of sim_args, so the smoke copies reach the project by relative paths
+SMOKE_PATHS := -e 's|\$$ROOT/benches/tb/|./|g' -e 's|\$$ROOT/|../../|g'
+
+.PHONY: all rtl-check smoke
+
+all: build/tav_ctrl.vvp
+
+build/tav_ctrl.vvp: $(RTL) benches/tb/tav_ctrl_cosim.sv
+	@mkdir -p build
+	$(IVERILOG) -s tav_ctrl_cosim -o $@ $^
+
+build/tav_ctrl_reset_tb.vvp: $(RTL) benches/tb/tav_ctrl_cosim.sv benches/tb/tav_ctrl_reset_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -s tav_ctrl_reset_tb -o $@ $^
+
+rtl-check: build/tav_ctrl_reset_tb.vvp
+	vvp -n $<
+
+smoke: build/tav_ctrl.vvp benches/tb/ctrl_smoke.sp benches/tb/tav_logic.spice
+	@test -n "$(PDK_ROOT)" || { echo "smoke: PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(SMOKE)
+	sed $(SMOKE_PATHS) benches/tb/tav_logic.spice > $(SMOKE)/tav_logic.spice
+	sed $(SMOKE_PATHS) benches/tb/ctrl_smoke.sp > $(SMOKE)/ctrl_smoke.sp
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	  $(foreach model,psp103 psp103_nqs r3_cmc mosvar,"osdi '$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$(model).osdi'") \
+	  > $(SMOKE)/.spiceinit
+	@echo "smoke: running ngspice in $(SMOKE)"
+	cd $(SMOKE) && ngspice -b ctrl_smoke.sp > ctrl_smoke.log 2>&1
+	@grep -E '^[a-z_0-9]+ = ' $(SMOKE)/ctrl_smoke.log
+	@! grep -iE '^(error|.*fatal)' $(SMOKE)/ctrl_smoke.log || { echo "smoke: ngspice reported errors"; exit 1; }
+	@grep -q '^smoke_failures = 0$$' $(SMOKE)/ctrl_smoke.log || { echo "smoke: FAIL"; exit 1; }
+	@echo "smoke: pass"

@@ -1,0 +1,79 @@
+* tav_mutex
+
+.subckt tav_mutex SENSE REF CONV WIN DONE VDDA VSS
+* thick-oxide input stages, matched
+XM1 sb SENSE VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u  $ the sensed edge swings up to 3.3 V
+XM2 sb SENSE VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XM3 rb REF VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u
+XM4 rb REF VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+
+* requests, the sensed one gated by conv
+XM5 convb CONV VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM6 convb CONV VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XM7 n1 sb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM8 sreq convb n1 VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM9 sreq sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM10 sreq convb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM11 n2 rb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u  $ second input tied low to match the sensed side
+XM12 rreq VSS n2 VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM13 rreq rb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM14 rreq VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* cross-coupled NAND arbiter
+XM15 o1 sreq VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM16 o1 o2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM17 o1 sreq n3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XM18 n3 o2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM19 o2 rreq VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM20 o2 o1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM21 o2 rreq n4 VSS sg13_lv_nmos w=0.6u l=0.13u
+XM22 n4 o1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* metastability filter
+XM23 g1 o1 o2 VDDA sg13_lv_pmos w=0.3u l=0.13u  $ passes only once the outputs have split by a threshold
+XM24 g1 o1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XM25 g2 o2 o1 VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM26 g2 o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* done: set by a grant with the reference edge, cleared once both edges are low
+XM27 doneb rreq n5 VSS sg13_lv_nmos w=0.6u l=0.13u
+XM28 n5 g1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM29 n5 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM30 n6 rreq VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
+XM31 doneb sreq n6 VDDA sg13_lv_pmos w=0.9u l=0.13u
+XM32 donei doneb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM33 donei doneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM34 doneb donei VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper holds done between the two conditions
+XM35 doneb donei VSS VSS sg13_lv_nmos w=0.15u l=1u
+XM36 DONE donei2 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XM37 DONE donei2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM38 donei2 donei VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM39 donei2 donei VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* capture the sensed grant as done rises
+XM40 ck donei2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u  $ local clock lags done by two gates for setup
+XM41 ck donei2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XM42 ckb ck VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM43 ckb ck VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XM44 mst ckb g1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XM45 mst ck g1 VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM46 mstb mst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM47 mstb mst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XM48 mst mstb VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper
+XM49 mst mstb VSS VSS sg13_lv_nmos w=0.15u l=1u
+XM50 slv ck mstb VSS sg13_lv_nmos w=0.3u l=0.13u
+XM51 slv ckb mstb VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM52 WIN slv VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM53 WIN slv VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM54 slv WIN VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper
+XM55 slv WIN VSS VSS sg13_lv_nmos w=0.15u l=1u
+
+* wire loads
+XCW1 sb VSS cparasitic c=0.5f
+XCW2 rb VSS cparasitic c=0.5f
+XCW3 o1 VSS cparasitic c=0.5f
+XCW4 o2 VSS cparasitic c=0.5f
+XCW5 doneb VSS cparasitic c=0.5f
+XCW6 DONE VSS cparasitic c=2f
+XCW7 WIN VSS cparasitic c=1f
+.ends

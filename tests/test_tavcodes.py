@@ -1,0 +1,280 @@
+# tavcodes tests
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "tavcodes.py"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import tavcodes  # noqa: E402
+
+K_CASE = 0.0065
+MV = 0.01
+
+
+class Result:
+    def __init__(self, process):
+        self.code = process.returncode
+        self.stderr = process.stderr
+        self.figures = {}
+        for line in process.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            self.figures[name] = float(value)
+
+    def __getitem__(self, name):
+        return self.figures[name]
+
+
+def run(mode, case=None, path=None, env=None, cwd=ROOT):
+    arguments = [sys.executable, str(SCRIPT), mode]
+    if case is not None:
+        arguments.append(str(CASES / f"{case}.dat"))
+    if path is not None:
+        arguments.append(str(path))
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment.update(env or {})
+    process = subprocess.run(arguments, capture_output=True, text=True, env=environment, cwd=cwd, timeout=60)
+    return Result(process)
+
+
+def failed(result, fragment):
+    last = result.stderr.strip().splitlines()[-1]
+    return result.code != 0 and last.startswith("tavcodes: error:") and fragment in last
+
+
+def law(code):
+    return tavcodes.V_CAL * (1.0 - tavcodes.K_TYP) ** (-code)
+
+
+# Sweep
+
+SWEEP_ENERGY_PJ = (3.3 * (10e-6 * 400e-9 + 1e-6 * 980e-9) + 1.2 * (1e-6 * 1500e-9 + 20e-6 * 1460e-9)) * 1e12
+
+
+def test_sweep_worst_positive_first():
+    result = run("sweep", "sweep_a")
+    assert result.code == 0, result.stderr
+    assert result["err_max_mv"] == pytest.approx(abs(law(46) - 3.3) * 1e3, abs=MV)
+    assert result["err_1v8_mv"] == pytest.approx((law(-52) - 1.8) * 1e3, abs=MV)
+    assert result["err_3v0_mv"] == pytest.approx((law(26) - 2.996) * 1e3, abs=MV)
+    assert result["raw_1v6"] == 38
+    assert result["raw_2v5"] == 111
+    assert result["raw_3v3"] == 156
+    assert result["e_conv_3v3_pj"] == pytest.approx(SWEEP_ENERGY_PJ, rel=1e-4)
+    assert result["under_1v0"] == 1
+    assert result["under_0v0"] == 1
+
+
+def test_sweep_worst_negative_last():
+    result = run("sweep", "sweep_b")
+    assert result.code == 0, result.stderr
+    assert result["err_max_mv"] == pytest.approx(abs(law(-74) - 1.6) * 1e3, abs=MV)
+    assert law(-74) < 1.6
+    assert result["err_1v8_mv"] == pytest.approx((law(-49) - 1.8) * 1e3, abs=MV)
+    assert result["err_3v0_mv"] == pytest.approx((law(29) - 2.996) * 1e3, abs=MV)
+    assert result["raw_3v3"] == 154
+
+
+def test_sweep_energy_from_first_start():
+    # sweep_b repeats START inside the 3.3 V reading
+    assert run("sweep", "sweep_b")["e_conv_3v3_pj"] == pytest.approx(SWEEP_ENERGY_PJ, rel=1e-4)
+
+
+def test_sweep_counted_1v0_reading_passes():
+    result = run("sweep", "sweep_fast_under")
+    assert result.code == 0, result.stderr
+    assert result["under_1v0"] == 0
+
+
+@pytest.mark.parametrize("case, fragment", [
+    ("sweep_wrap", "reads 5.29"),
+    ("sweep_under_zero", "does not assert UNDER"),
+    ("sweep_no_1v8", "of 1.8 V"),
+    ("sweep_open", "never completes"),
+])
+def test_sweep_failures(case, fragment):
+    assert failed(run("sweep", case), fragment)
+
+
+def test_sweep_prints_figures_before_a_flag_failure():
+    result = run("sweep", "sweep_wrap")
+    assert result.code == 1
+    assert result["under_1v0"] == 0
+
+
+# Wake
+
+def test_wake():
+    result = run("wake", "wake_a")
+    assert result.code == 0, result.stderr
+    assert result["t_first_code_us"] == pytest.approx(5.15, abs=1e-4)
+    assert result["t_conv_3v3_us"] == pytest.approx(1.15, abs=1e-4)
+    assert result["v_first_v"] == pytest.approx(law(43), abs=1e-4)
+
+
+@pytest.mark.parametrize("case, fragment", [
+    ("wake_wrong_code", "not within 100 mV"),
+    ("wake_early_step", "before the calibration sample ended"),
+    ("wake_no_valid", "VALID never rises"),
+])
+def test_wake_failures(case, fragment):
+    assert failed(run("wake", case), fragment)
+
+
+# Core benches
+
+def test_point():
+    result = run("point", "point_a")
+    assert result.code == 0, result.stderr
+    assert result["n_cal"] == 25
+    assert result["n_3v0"] == 56
+    assert result["err_3v0_mv"] == pytest.approx((law(56 - 25) - 3.0) * 1e3, abs=MV)
+
+
+def test_point_needs_calibration_first():
+    assert failed(run("point", "point_swapped"), "expected cal then store")
+
+
+def race_answer(vin=1.8, v_end=1.25):
+    step = 0
+    while vin * (1 - K_CASE) ** (step + 1) >= v_end:
+        step += 1
+    return step, vin * (1 - K_CASE) ** (step + 1)
+
+
+@pytest.mark.parametrize("case", ["race_a", "race_b"])
+def test_race(case):
+    result = run("race", case)
+    raw, v_end = race_answer()
+    assert result.code == 0, result.stderr
+    assert result["raw_1v8"] == raw
+    assert result["v_end_v"] == pytest.approx(v_end, abs=1e-4)
+    assert result["win_setup_ns"] == pytest.approx(0.35, abs=1e-4)
+    assert result["win_hold_ns"] == pytest.approx(0.45, abs=1e-4)
+
+
+def test_race_threshold_follows_rail():
+    # WIN reaches 0.62 V at the losing tick, under half of a 1.32 V rail
+    result = run("race", "race_glitch")
+    assert result.code == 0, result.stderr
+    assert result["raw_1v8"] == race_answer()[0]
+
+
+def stepped(v):
+    for edge, ratio in ((3.15, 0.0072), (2.75, 0.0068), (2.25, 0.0065), (1.8, 0.0062)):
+        if v > edge:
+            return ratio
+    return 0.0060
+
+
+def discharge_levels(ratio, v_end):
+    levels = []
+    vs = 3.3
+    while True:
+        vs *= 1 - ratio(vs)
+        levels.append(vs)
+        if vs < v_end:
+            return np.array(levels)
+
+
+def test_discharge_stepped():
+    result = run("discharge", "discharge_stepped")
+    assert result.code == 0, result.stderr
+    levels = discharge_levels(stepped, 1.25)
+    fitted = (levels >= 1.6) & (levels <= 3.3)
+    slope = np.polyfit(np.flatnonzero(fitted), np.log(levels[fitted]), 1)[0]
+    expected = {"k_3v3": 0.0072, "k_3v0": 0.0068, "k_2v5": 0.0065, "k_2v0": 0.0062, "k_1v6": 0.0060}
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, rel=1e-4), name
+    assert result["lsb_3v3_mv"] == pytest.approx(0.0072 * 3300, rel=1e-4)
+    assert result["k_fit"] == pytest.approx(1 - math.exp(slope), rel=1e-4)
+    assert result["raw_3v3"] == len(levels) - 1
+
+
+def test_discharge_flat():
+    result = run("discharge", "discharge_flat")
+    assert result.code == 0, result.stderr
+    for name in ("k_3v3", "k_3v0", "k_2v5", "k_2v0", "k_1v6", "k_fit"):
+        assert result[name] == pytest.approx(K_CASE, rel=1e-4), name
+
+
+def test_discharge_1v6_from_wider_band():
+    result = run("discharge", "discharge_high_end")
+    assert result.code == 0, result.stderr
+    assert result["k_1v6"] == pytest.approx(0.0060, rel=1e-4)
+
+
+def test_discharge_without_1v6_step():
+    assert failed(run("discharge", "discharge_no_1v6"), "5 percent of 1.6 V")
+
+
+def test_wrong_bench_for_trace():
+    assert failed(run("point", "race_a"), "expected two conversions")
+    assert failed(run("discharge", "race_a"), "3 percent of 3.3 V")
+
+
+# Broken inputs
+
+@pytest.mark.parametrize("case, fragment", [
+    ("nonexistent", "no such file"),
+    ("empty", "empty file"),
+    ("header_only", "truncated"),
+    ("no_header", "no column names"),
+    ("short_row", "truncated, the last row has 6 of 9"),
+    ("no_line_end", "truncated"),
+    ("race_cut", "never completes"),
+    ("text_value", "garbled, line 41 holds '1.2x'"),
+    ("nan_value", "garbled, line 41 holds nan"),
+    ("extra_value", "garbled, line 41 has 10 values"),
+    ("time_back", "time runs backwards"),
+    ("time_repeat", "time repeats"),
+    ("no_win", "missing column win"),
+    ("twice_named", "appears twice"),
+])
+def test_broken_input(case, fragment):
+    assert failed(run("race", case), fragment)
+
+
+def test_missing_sweep_columns():
+    assert failed(run("sweep", "race_a"), "missing column vstore_src")
+
+
+# Command line
+
+def test_default_file_in_signoff_dir(tmp_path):
+    shutil.copy(CASES / "race_a.dat", tmp_path / "race.dat")
+    result = run("race", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.code == 0, result.stderr
+    assert result["raw_1v8"] == race_answer()[0]
+
+
+def test_no_file_and_no_signoff_dir():
+    assert failed(run("race"), "SIGNOFF_DIR is not set")
+
+
+def test_unknown_mode():
+    assert run("nokit", "race_a").code != 0
+
+
+# Real ngspice output
+
+def test_ngspice_wrdata(tmp_path):
+    shutil.copy(CASES / "wrdata_race.sp", tmp_path)
+    process = subprocess.run(["ngspice", "-b", "wrdata_race.sp"], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=120)
+    assert process.returncode == 0, process.stderr
+    result = run("race", path=tmp_path / "race.dat")
+    assert result.code == 0, result.stderr
+    assert result["raw_1v8"] == 18
+    assert result["v_end_v"] == pytest.approx(1.8 * math.exp(-142.525 / 100), abs=1e-4)
+    assert result["win_setup_ns"] == pytest.approx(2.45, abs=1e-3)
+    assert result["win_hold_ns"] == pytest.approx(2.55, abs=1e-3)
