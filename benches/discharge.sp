@@ -1,30 +1,41 @@
-* discharge bench (development)
+* discharge bench
 
+* feed the supplies
 VDD12 vdd12 0 {vdd}
 VL vddl 0 {vdd}
-VEN en_src 0 pwl 0 0 5n {vdd}
-XBEN en en_src vddl 0 sg13g2_buf_1
-VRUN run_src 0 pwl 0 0 20n 0 20.1n {vdd}
-XBRUN run run_src vddl 0 sg13g2_buf_1
-VCONV conv_src 0 pwl 0 0 10n 0 10.1n {vdd}
-XBCONV conv conv_src vddl 0 sg13g2_buf_1
+VCAL vcal_src 0 {vcal}
+RCAL vcal_src vcal 1k
+VSTORE vstore_src 0 {3.3 + 0}
+RSTORE vstore_src vstore 1k
 
-XPG en vdda vdd12 0 tav_pgate
-XSG run conv done clk clks tick vdda 0 tav_siggen
-XCS clks sense vs vdda 0 tav_chain_sense
-XCR clk ref vdda 0 tav_chain_ref
-XMX sense ref conv win done vdda 0 tav_mutex
-XCTB tick 0 cparasitic c=5f
-XCWB win 0 cparasitic c=5f
-XCS1 vs 0 cap_cmim w=64.3u l=64.3u
-.ic v(vs)=3.3
+* drive the controls through kit buffers
+VEN en_src 0 pwl 0 0 5n {vdd}
+REN en_src en_in 100
+XBEN en en_in vddl 0 sg13g2_buf_1
+VSS_ ss_src 0 pwl 0 0 20n 0 20.2n {vdd} 420n {vdd} 420.2n 0
+RSS ss_src ss_in 100
+XBSS samp_store ss_in vddl 0 sg13g2_buf_1
+VSC sc_src 0 0
+RSC sc_src sc_in 100
+XBSC samp_cal sc_in vddl 0 sg13g2_buf_1
+VCONV conv_src 0 pwl 0 0 440n 0 440.2n {vdd}
+RCONV conv_src conv_in 100
+XBCONV conv conv_in vddl 0 sg13g2_buf_1
+VRUN run_src 0 pwl 0 0 460n 0 460.2n {vdd}
+RRUN run_src run_in 100
+XBRUN run run_in vddl 0 sg13g2_buf_1
+
+* converter, loaded by the logic's input buffers
+XDUT vstore vcal vdd12 0 en run conv samp_store samp_cal tick win tav_top
+XBTICK tick_l tick vddl 0 sg13g2_buf_1
+XBWIN win_l win vddl 0 sg13g2_buf_1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vs) v(tick) v(win) v(clk) v(clks) v(done) v(sense) v(ref) v(vdda)
-tran 0.5n 2.5u
-wrdata discharge.dat v(vs) v(tick) v(win) v(clk) v(sense) v(ref) v(done)
-meas tran vs_end find v(vs) at=2.5u
+save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
+tran 0.5n 2.6u
+let vs = v(xdut.vs)
+wrdata discharge.dat v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) vs
 .endc
 .end

@@ -41,6 +41,9 @@ XDLC droop_cal droop_gcn droop_gcp droop_vdd12 droop_vmax 0 tav_lshift
 XDSAMP droop_vstore droop_vcal droop_vs droop_gsp droop_gsn droop_gcp droop_gcn droop_vmax 0 tav_sampler
 XDRES droop_vs 0 0 rppd w=0.5u l=577u  $ about 300 kOhm, a conversion's discharge
 
+* start the droop copy with its rail settled at 2.5 V, because the cold operating point leaves it far lower
+.ic v(droop_vmax)={(1 - ramp_on)*2.5}
+
 .control
 save v(vstore) v(vcal) v(vmax) v(vs)
 set worst_short = -1e9

@@ -16,15 +16,15 @@ XM7 XS XB VMAX VMAX sg13_hv_pmos w=0.3u l=0.4u  $ small first stage takes the sl
 XM8 XS XB VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 XM9 OUT XS VMAX VMAX sg13_hv_pmos w=2u l=0.4u
 XM10 OUT XS VSS VSS sg13_hv_nmos w=1u l=0.45u
-XM14 XBS X VMAX VMAX sg13_hv_pmos w=0.3u l=0.4u
-XM15 XBS X VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-XM16 OUTB XBS VMAX VMAX sg13_hv_pmos w=4u l=0.4u  $ lifts the wide switch PMOS gates
-XM17 OUTB XBS VSS VSS sg13_hv_nmos w=2u l=0.45u
+XM11 XBS X VMAX VMAX sg13_hv_pmos w=0.3u l=0.4u
+XM12 XBS X VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XM13 OUTB XBS VMAX VMAX sg13_hv_pmos w=4u l=0.4u  $ lifts the wide switch PMOS gates
+XM14 OUTB XBS VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * hold-off without the logic rail
-XM11 XB HOLD VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-XM12 HOLD VMAX VMAX VMAX sg13_hv_pmos w=1u l=0.4u  $ off device, its leakage keeps HOLD up while VDD12 is absent
-XM13 HOLD VDD12 VSS VSS sg13_hv_nmos w=0.3u l=2u  $ long to leak far less than the pull-up
+XM15 XB HOLD VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+XM16 HOLD VMAX VMAX VMAX sg13_hv_pmos w=1u l=0.4u  $ off device, its leakage keeps HOLD up while VDD12 is absent
+XM17 HOLD VDD12 VSS VSS sg13_hv_nmos w=0.3u l=2u  $ long to leak far less than the pull-up
 XC1 VMAX HOLD cap_cmim w=4u l=4u  $ HOLD follows a rising VMAX at once
 
 * wiring

@@ -25,6 +25,8 @@ module tav_ctrl #(
     localparam logic [7:0] WAKE_LAST = 8'd15;
     localparam logic [7:0] SAMPLE_LAST = 8'd63;
     localparam logic [7:0] HOLD_LAST = 8'd1;
+
+    // Accepted calibration codes
     localparam logic [7:0] NCAL_LOW = NCAL_MIN;
     localparam logic [7:0] NCAL_HIGH = NCAL_MAX;
 

@@ -126,8 +126,9 @@ class Transient:
             raise Failure(f"{path}: garbled, time repeats at line {rows[repeated[0] + 1]} "
                           "(write more digits with option numdgt)")
 
-        self.time = data[:, 0]
-        self.columns = {name: data[:, index] for index, name in enumerate(names)}
+        # Copy columns out of the table, because np.interp copies a strided view on every call
+        self.columns = {name: np.ascontiguousarray(data[:, index]) for index, name in enumerate(names)}
+        self.time = self.columns["time"]
         progress(f"read {path}: {len(self.time)} rows, {len(names)} columns, "
                  f"{us(self.time[0])} to {us(self.time[-1])}")
 

@@ -45,10 +45,10 @@ XLCAL samp_cal_l samp_cal vddl 0 sg13g2_buf_1
 XLVALID valid_l valid vddl 0 sg13g2_buf_1
 
 .control
-save v(run) v(conv) v(samp_store) v(samp_cal) v(valid) v(under) v(ovf)
+save v(tick) v(run) v(conv) v(samp_store) v(samp_cal) v(valid) v(under) v(ovf)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
-tran 50p 2800n
+tran 1n 2800n
 
 * decode the buses
 let half = 0.6
@@ -76,6 +76,7 @@ let valid_after_start = -999
 let raw_code_2 = -999
 let code_2 = -999
 let valid_2 = -999
+let conv_delay = -999
 
 * read the sequence
 meas tran cal_sample find calv at=200n
@@ -92,6 +93,10 @@ meas tran raw_code_2 find rawv at=2750n
 meas tran code_2 find codev at=2750n
 meas tran valid_2 find validv at=2750n
 
+* time CONV against the TICK that starts calibration convert
+meas tran conv_delay trig v(tick) val=0.6 rise=86 targ v(conv) val=0.6 rise=1
+let conv_delay_ns = conv_delay * 1e9
+
 * print the figures
 echo "cal_sample = $&cal_sample"
 echo "store_sample = $&store_sample"
@@ -106,9 +111,10 @@ echo "valid_after_start = $&valid_after_start"
 echo "raw_code_2 = $&raw_code_2"
 echo "code_2 = $&code_2"
 echo "valid_2 = $&valid_2"
+echo "conv_delay_ns = $&conv_delay_ns"
 
 * count the misses
-let failures = (cal_sample ne 1) + (store_sample ne 1) + (conv_on ne 1) + (raw_code ne 37) + (code ne -63) + (valid ne 1) + (under ne 0) + (ovf ne 0) + (run_idle ne 0) + (valid_after_start ne 0) + (raw_code_2 ne 150) + (code_2 ne 50) + (valid_2 ne 1)
+let failures = (cal_sample ne 1) + (store_sample ne 1) + (conv_on ne 1) + (raw_code ne 37) + (code ne -63) + (valid ne 1) + (under ne 0) + (ovf ne 0) + (run_idle ne 0) + (valid_after_start ne 0) + (raw_code_2 ne 150) + (code_2 ne 50) + (valid_2 ne 1) + (conv_delay_ns lt 0.3) + (conv_delay_ns gt 0.6)
 echo "smoke_failures = $&failures"
 .endc
 .end

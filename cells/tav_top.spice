@@ -1,0 +1,18 @@
+* tav_top
+
+.subckt tav_top VSTORE VCAL VDD12 VSS EN RUN CONV SAMP_STORE SAMP_CAL TICK WIN
+* selector and switch drive
+XSEL VSTORE VCAL vmax VSS tav_maxsel
+XLSS SAMP_STORE gsn gsp VDD12 vmax VSS tav_lshift
+XLSC SAMP_CAL gcn gcp VDD12 vmax VSS tav_lshift
+
+* sampler
+XSMP VSTORE VCAL vs gsp gsn gcp gcn vmax VSS tav_sampler
+
+* race loop
+XPG EN vdda VDD12 VSS tav_pgate
+XSG RUN CONV done clk clks TICK vdda VSS tav_siggen
+XCS clks sense vs vdda VSS tav_chain_sense
+XCR clk ref vdda VSS tav_chain_ref
+XMX sense ref CONV WIN done vdda VSS tav_mutex
+.ends
