@@ -36,3 +36,11 @@ smoke: build/tav_ctrl.vvp benches/tb/ctrl_smoke.sp benches/tb/tav_logic.spice
 	@! grep -iE '^(error|.*fatal)' $(SMOKE)/ctrl_smoke.log || { echo "smoke: ngspice reported errors"; exit 1; }
 	@grep -q '^smoke_failures = 0$$' $(SMOKE)/ctrl_smoke.log || { echo "smoke: FAIL"; exit 1; }
 	@echo "smoke: pass"
+
+.PHONY: test tables sweep
+test: build/tav_ctrl.vvp
+	python3 -m pytest -v tests
+	$(MAKE) rtl-check
+
+tables:
+	python3 scripts/tables.py

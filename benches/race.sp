@@ -1,5 +1,7 @@
 * race bench
 
+.include ../cells/tav_top.spice
+
 * feed the supplies
 VDD12 vdd12 0 {vdd}
 VL vddl 0 {vdd}
@@ -33,6 +35,7 @@ XBWIN win_l win vddl 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
 tran 0.5n 1.6u
 let vs = v(xdut.vs)
