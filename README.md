@@ -36,20 +36,29 @@ reading, so the calibrated code c = n - n_cal reads back through V = 2.5 V (1 - 
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads), typical corner,
-from `signoff sim signoff/tavsense.toml BENCH --corner tt` on the committed sources. Nothing is
+from `signoff sim signoff/tavsense.toml BENCH --corner tt` on the committed sources; the fast and slow
+figures in parentheses come from `signoff run signoff/tavsense.toml` in CI, where the slow runs of
+race and discharge stop at their operating point. Nothing is
 extracted yet, and no figure comes from a model.
 
 | figure | value | limit | bench | CPU time at typical |
 |---|---|---|---|---|
-| V_end (VS at the first loss) | 1.459 V | at most 1.6 V | race | 215 s |
+| V_end (VS at the first loss) | 1.459 V (1.362 V fast) | at most 1.6 V | race | 215 s |
 | raw code from 1.8 V | 29 | | race | |
 | WIN setup to TICK, least | 0.50 ns | | race | |
-| LSB at 3.3 V | see signoff/pending | at most 30 mV | discharge | see below |
+| LSB at 3.3 V | 28.2 mV (30.1 mV fast) | at most 30 mV | discharge | 433 s |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V | 7.21 / 7.47 / 7.81 / 8.25 / 8.54 x 1e-3 | | discharge | |
+| k_fit over 1.6 to 3.3 V | 0.00769 | | discharge | |
 | level shifter toggles at 1.6 V (slow) | 1 | 1 | lshift | under 1 min |
 | back-feed, largest | 0.0046 nA (2.2 nA fast) | at most 10 nA | backfeed | about 1 min |
 | VMAX short after ramps | 0.001 mV (158 mV slow) | at most 100 mV | startup | 77 s |
 | switches off through the ramps | 0 | 1 | startup | |
 | VMAX sag after 20 readings at 2.5 V | 206 mV | at most 50 mV | startup | |
+
+One CI run (`bash .ci/run` in a clean clone with an empty HOME) took 441 s of wall time on 8 cores.
+The k figures vary by 18 percent over the range, which the datasheet law with the single ratio
+k_fit turns into an estimated 34 mV error at the ends plus up to one LSB from rounding; this is
+an estimate from the discharge figures, not a measured error.
 
 The whole-circuit benches (sweep, wake, idle and point) are not built yet, so the calibrated
 error, the conversion and wake times, energy and idle current have not been measured. Every open
