@@ -12,7 +12,6 @@ XSMP VSTORE VCAL vs gsp gsn gcp gcn vmax VSS tav_sampler
 * race loop
 XPG EN vdda VDD12 VSS tav_pgate
 XSG RUN CONV done clk clks TICK vdda VSS tav_siggen
-XCS clks sense vs vdda VSS tav_chain_sense
-XCR clk ref vdda VSS tav_chain_ref
+XCH clks clk sense ref vs vdda VSS tav_chains
 XMX sense ref CONV WIN done vdda VSS tav_mutex
 .ends

@@ -8,9 +8,10 @@ import sys
 
 import numpy as np
 
-# Datasheet ratio k_typ. It holds the schematic budget for k at typical until
-# k_fit of the discharge run on the extracted typical core replaces it.
-K_TYP = 0.0065
+# Datasheet ratio k_typ
+# This is k_fit of `signoff sim signoff/tavsense.toml discharge --corner tt` on the
+# schematic core. It moves to the extracted typical core once the chains are drawn.
+K_TYP = 0.00769
 V_CAL = 2.5
 
 # Read delays after the strobe edges
@@ -50,8 +51,12 @@ def emit(name, value):
     print(f"{name} = {text}", flush=True)
 
 
+# Ratio of the law, replaced by --k
+k_law = K_TYP
+
+
 def law(code):
-    return V_CAL * (1.0 - K_TYP) ** (-code)
+    return V_CAL * (1.0 - k_law) ** (-code)
 
 
 def us(t):
@@ -473,8 +478,22 @@ MODES = {"sweep": sweep, "wake": wake, "point": point, "race": race, "discharge"
 
 
 def main(arguments):
+    global k_law
+    usage = f"usage: tavcodes.py [--k RATIO] {{{','.join(MODES)}}} [FILE]"
+
+    # Take the law's ratio from the command line
+    if arguments[:1] == ["--k"]:
+        try:
+            k_law = float(arguments[1])
+        except (IndexError, ValueError):
+            print(usage, file=sys.stderr)
+            return 2
+        if not 0.0 < k_law < 0.1:
+            print(f"tavcodes: error: --k {k_law} is outside 0 to 0.1", file=sys.stderr)
+            return 2
+        arguments = arguments[2:]
     if len(arguments) not in (1, 2) or arguments[0] not in MODES:
-        print(f"usage: tavcodes.py {{{','.join(MODES)}}} [FILE]", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     mode = arguments[0]
     if len(arguments) == 2:

@@ -35,7 +35,7 @@ class Result:
 
 
 def run(mode, case=None, path=None, env=None, cwd=ROOT):
-    arguments = [sys.executable, str(SCRIPT), mode]
+    arguments = [sys.executable, str(SCRIPT), "--k", str(K_CASE), mode]
     if case is not None:
         arguments.append(str(CASES / f"{case}.dat"))
     if path is not None:
@@ -52,7 +52,7 @@ def failed(result, fragment):
 
 
 def law(code):
-    return tavcodes.V_CAL * (1.0 - tavcodes.K_TYP) ** (-code)
+    return tavcodes.V_CAL * (1.0 - K_CASE) ** (-code)
 
 
 # Sweep
