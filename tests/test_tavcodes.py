@@ -34,8 +34,11 @@ class Result:
         return self.figures[name]
 
 
-def run(mode, case=None, path=None, env=None, cwd=ROOT):
-    arguments = [sys.executable, str(SCRIPT), "--k", str(K_CASE), mode]
+def run(mode, case=None, path=None, env=None, cwd=ROOT, ratio=K_CASE):
+    arguments = [sys.executable, str(SCRIPT)]
+    if ratio is not None:
+        arguments += ["--k", str(ratio)]
+    arguments.append(mode)
     if case is not None:
         arguments.append(str(CASES / f"{case}.dat"))
     if path is not None:
@@ -51,8 +54,8 @@ def failed(result, fragment):
     return result.code != 0 and last.startswith("tavcodes: error:") and fragment in last
 
 
-def law(code):
-    return tavcodes.V_CAL * (1.0 - K_CASE) ** (-code)
+def law(code, ratio=K_CASE):
+    return tavcodes.V_CAL * (1.0 - ratio) ** (-code)
 
 
 # Sweep
@@ -82,6 +85,28 @@ def test_sweep_worst_negative_last():
     assert result["err_1v8_mv"] == pytest.approx((law(-49) - 1.8) * 1e3, abs=MV)
     assert result["err_3v0_mv"] == pytest.approx((law(29) - 2.996) * 1e3, abs=MV)
     assert result["raw_3v3"] == 154
+
+
+def test_sweep_ratio_from_command_line():
+    # The same codes read through a 20 percent larger ratio
+    result = run("sweep", "sweep_a", ratio=1.2 * K_CASE)
+    assert result.code == 0, result.stderr
+    assert result["err_3v0_mv"] == pytest.approx((law(26, 1.2 * K_CASE) - 2.996) * 1e3, abs=MV)
+    assert result["err_1v8_mv"] == pytest.approx((law(-52, 1.2 * K_CASE) - 1.8) * 1e3, abs=MV)
+
+
+def test_sweep_default_ratio_is_k_typ():
+    result = run("sweep", "sweep_a", ratio=None)
+    assert result.code == 0, result.stderr
+    assert result["err_3v0_mv"] == pytest.approx((law(26, tavcodes.K_TYP) - 2.996) * 1e3, abs=MV)
+
+
+@pytest.mark.parametrize("ratio", ["0", "-0.0065", "0.5", "k"])
+def test_bad_ratio(ratio):
+    arguments = [sys.executable, str(SCRIPT), "--k", ratio, "sweep", str(CASES / "sweep_a.dat")]
+    process = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+    assert process.returncode == 2
+    assert process.stdout == ""
 
 
 def test_sweep_energy_from_first_start():
