@@ -2,16 +2,16 @@
 
 .include ../cells/tav_top.spice
 
-* feed the supplies
-VDD12 vdd12 0 {vdd}
-VL vddl 0 {vdd}
+* ramp the supplies from zero, so the loop starts from a trivial operating point
+VDD12 vdd12 0 pwl 0 0 10n {vdd}
+VL vddl 0 pwl 0 0 10n {vdd}
 VCAL vcal_src 0 {vcal}
 RCAL vcal_src vcal 1k
 VSTORE vstore_src 0 {1.8 + 0}
 RSTORE vstore_src vstore 1k
 
 * drive the controls through kit buffers
-VEN en_src 0 pwl 0 0 5n {vdd}
+VEN en_src 0 pwl 0 0 12n 0 12.2n {vdd}
 REN en_src en_in 100
 XBEN en en_in vddl 0 sg13g2_buf_1
 VSS_ ss_src 0 pwl 0 0 20n 0 20.2n {vdd} 420n {vdd} 420.2n 0

@@ -167,8 +167,11 @@ class Transient:
                           f"before {name} is read at {us(t)}")
         return float(np.interp(t, self.time, self.columns[name]))
 
+    # Logic threshold, half the rail
+    # While the rail ramps from zero the threshold stays at half of MIN_RAIL, so
+    # a signal near 0 V on a rail that is not up yet reads low.
     def level(self, name, t):
-        return self.value(name, t) > 0.5 * self.value("vddl", t)
+        return self.value(name, t) > 0.5 * max(self.value("vddl", t), MIN_RAIL)
 
     def bus(self, name, width, t, signed=False):
         word = sum(int(self.level(f"{name}{bit}", t)) << bit for bit in range(width))
@@ -185,7 +188,7 @@ class Transient:
         return times, high[index]
 
     def edges(self, name):
-        threshold = 0.5 * self.columns["vddl"]
+        threshold = 0.5 * np.maximum(self.columns["vddl"], MIN_RAIL)
         return self.crossings(self.columns[name], threshold)
 
     def rises(self, name):

@@ -187,6 +187,13 @@ def test_race(case):
     assert result["win_hold_ns"] == pytest.approx(0.45, abs=1e-4)
 
 
+def test_race_rail_ramp_from_zero():
+    # Signals a microvolt above a rail that is still at 0 V read low
+    ramp, small = run("race", "race_ramp"), run("race", "race_small")
+    assert ramp.code == 0, ramp.stderr
+    assert ramp.figures == small.figures
+
+
 def test_race_threshold_follows_rail():
     # WIN reaches 0.62 V at the losing tick, under half of a 1.32 V rail
     result = run("race", "race_glitch")

@@ -351,6 +351,10 @@ def main():
     variant("no_win", "race_small", lambda text: drop_column(text, 7))
     variant("twice_named", "race_small", lambda text: text.replace("V(Tick)", "v(vs)  ", 1))
 
+    print("making a rail ramp", file=sys.stderr)
+    variant("race_ramp", "race_small", lambda text: replace_row(
+        text, 1, lambda line: " ".join([line.split()[0], "0.0"] + ["1e-6"] * 6 + line.split()[8:])))
+
 
 if __name__ == "__main__":
     main()
