@@ -5,9 +5,9 @@
 * ramp the supplies from zero, so the loop starts from a trivial operating point
 VDD12 vdd12 0 pwl 0 0 10n {vdd}
 VL vddl 0 pwl 0 0 10n {vdd}
-VCAL vcal_src 0 {vcal}
+VCAL vcal_src 0 pwl 0 0 10n {vcal}
 RCAL vcal_src vcal 1k
-VSTORE vstore_src 0 {1.8 + 0}
+VSTORE vstore_src 0 pwl 0 0 10n {1.8 + 0}
 RSTORE vstore_src vstore 1k
 
 * drive the controls through kit buffers

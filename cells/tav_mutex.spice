@@ -59,14 +59,20 @@ XM44 mst ckb g1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XM45 mst ck g1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM46 mstb mst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM47 mstb mst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XM48 mst mstb VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper
-XM49 mst mstb VSS VSS sg13_lv_nmos w=0.15u l=1u
+* The keepers are clocked off while their latch is written, because the filtered
+* grant can arrive at 0.9 V at slow and cold and lost to a keeper at full rail.
+XM48 k1 mstb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+XM56 mst ckb k1 VDDA sg13_lv_pmos w=0.15u l=0.13u  $ keeper on only while the input gate is off
+XM57 mst ck k2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XM49 k2 mstb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XM50 slv ck mstb VSS sg13_lv_nmos w=0.3u l=0.13u
 XM51 slv ckb mstb VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM52 WIN slv VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XM53 WIN slv VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XM54 slv WIN VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper
-XM55 slv WIN VSS VSS sg13_lv_nmos w=0.15u l=1u
+XM54 k3 WIN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+XM58 slv ck k3 VDDA sg13_lv_pmos w=0.15u l=0.13u  $ keeper on only while the slave gate is off
+XM59 slv ckb k4 VSS sg13_lv_nmos w=0.15u l=0.13u
+XM55 k4 WIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * wire loads
 XCW1 sb VSS cparasitic c=0.5f

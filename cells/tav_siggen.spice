@@ -30,8 +30,10 @@ XM19 convl clkb CONV VSS sg13_lv_nmos w=0.3u l=0.13u
 XM20 convl q CONV VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM21 convlb convl VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM22 convlb convl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XM23 convl convlb VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper
-XM24 convl convlb VSS VSS sg13_lv_nmos w=0.15u l=1u
+XM23 k1 convlb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
+XM49 convl clkb k1 VDDA sg13_lv_pmos w=0.15u l=0.13u  $ keeper clocked off while the latch is open
+XM50 convl q k2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XM24 k2 convlb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * gate the sensed clock, the reference one through a matched gate
 XM25 clksb q VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
