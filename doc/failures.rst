@@ -35,3 +35,35 @@ about 0.3 pC from VMAX that only subthreshold current returns. Twenty back-to-ba
 VMAX by 206 mV at typical (startup bench). A larger VMAX capacitor lowers the sag a reading but
 lets VMAX lag a ramping source longer, which turns the switches on during start-up. This is still
 open: the fix is an active selector.
+
+WIN latch keeper at the slow corner
+-----------------------------------
+
+At ss, 1.08 V and -40 C the core read a raw code of 1 from 3.3 V. The sensed request was granted
+first at every step, but the master node of the WIN latch in tav_mutex reached only 0.4 V. Its
+keeper, at full rail, beat the transmission gate whose input (the filtered grant) sits near 0.9 V
+at that corner. The keepers of the WIN master and slave latches and of the CONV latch in
+tav_siggen are now clocked inverters, switched off while their latch is open, so no latch is
+ratioed. A copy of the slow race deck with VMAX held at 2.5 V by a bench source (run outside the
+project, because of the open selector fault below) then read WIN high at every tick of the
+conversion. At typical the race bench moved from V_end 1.459 V and raw code 29 to 1.428 V and 32.
+
+Operating point of the loop
+---------------------------
+
+The latches of the loop are bistable, so gmin and source stepping found no operating point and
+ngspice fell back to a transient one, which gave NaN at ss and -40 C. The core benches now ramp
+VDD12, the logic rail, VCAL and VSTORE from 0 V over 10 ns at time zero. The slow race then starts
+from a trivial operating point with no stepping.
+
+Passive selector with both sources ramping (open)
+-------------------------------------------------
+
+With VCAL and VSTORE ramping together at ss and -40 C, the difference of the two sources (0.7 V)
+stays inside the selector pair's dead band. VMAX stopped at 1.47 V while VCAL was 2.30 V and
+VSTORE 1.99 V, so both switch PMOS conducted from VCAL into VS and on into the storage node, and
+the slow race stopped at 465 ns with "timestep too small ... trouble with node vcal". With VMAX
+held by a bench source in a copy of the deck the run still stopped on the same node at 527 ns,
+while the sampler and both shifters alone, at the same corner with VS pulled down in 14 mV steps,
+ran clean. The device behind the stop is not found yet. The active selector of the plan is the
+fix for the first part, and the slow rows stay pending until then.
