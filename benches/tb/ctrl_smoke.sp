@@ -25,17 +25,21 @@ VSTART start_src 0 PWL(0 0 600n 0 600.2n {vdd} 610n {vdd} 610.2n 0
 RSTART start_src start 1k
 
 * answer the convert steps
-* WIN falls half a tick after the last win: 100 for calibration (ticks 83 to 182),
-* 37 for the first reading (ticks 251 to 287) and 150 for the second (ticks 386 to 535).
-VWIN win_src 0 PWL(0 0 400n 0 400.2n {vdd} 930n {vdd} 930.2n 0
-+ 1200n 0 1200.2n {vdd} 1455n {vdd} 1455.2n 0
-+ 1700n 0 1700.2n {vdd} 2695n {vdd} 2695.2n 0)
+* WIN falls half a tick after the last win: 100 for calibration (ticks 85 to 184),
+* 37 for the first reading (ticks 255 to 291) and 150 for the second (ticks 388 to 537).
+VWIN win_src 0 PWL(0 0 400n 0 400.2n {vdd} 940n {vdd} 940.2n 0
++ 1220n 0 1220.2n {vdd} 1475n {vdd} 1475.2n 0
++ 1700n 0 1700.2n {vdd} 2705n {vdd} 2705.2n 0)
 RWIN win_src win 1k
 
-XLOGIC tick win en start run conv samp_store samp_cal
+* hold RECAL low
+VRECAL recal_src 0 0
+RRECAL recal_src recal 1k
+
+XLOGIC tick win en start recal run conv samp_store samp_cal select
 + code0 code1 code2 code3 code4 code5 code6 code7 code8
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7
-+ valid under ovf vddl 0 tav_logic
++ valid under ovf calerr vddl 0 tav_logic
 
 * load each output with one buffer input
 XLRUN run_l run vddl 0 sg13g2_buf_1
@@ -43,9 +47,10 @@ XLCONV conv_l conv vddl 0 sg13g2_buf_1
 XLSTORE samp_store_l samp_store vddl 0 sg13g2_buf_1
 XLCAL samp_cal_l samp_cal vddl 0 sg13g2_buf_1
 XLVALID valid_l valid vddl 0 sg13g2_buf_1
+XLSELECT select_l select vddl 0 sg13g2_buf_1
 
 .control
-save v(tick) v(run) v(conv) v(samp_store) v(samp_cal) v(valid) v(under) v(ovf)
+save v(tick) v(run) v(conv) v(samp_store) v(samp_cal) v(select) v(calerr) v(valid) v(under) v(ovf)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
 tran 1n 2800n
@@ -61,6 +66,8 @@ let runv = v(run) gt half
 let convv = v(conv) gt half
 let storev = v(samp_store) gt half
 let calv = v(samp_cal) gt half
+let selectv = v(select) gt half
+let calerrv = v(calerr) gt half
 
 * preset every figure so that a failed measure shows
 let cal_sample = -999
@@ -77,6 +84,9 @@ let raw_code_2 = -999
 let code_2 = -999
 let valid_2 = -999
 let conv_delay = -999
+let select_sample = -999
+let select_idle = -999
+let calerr = -999
 
 * read the sequence
 meas tran cal_sample find calv at=200n
@@ -92,9 +102,12 @@ meas tran valid_after_start find validv at=1620n
 meas tran raw_code_2 find rawv at=2750n
 meas tran code_2 find codev at=2750n
 meas tran valid_2 find validv at=2750n
+meas tran select_sample find selectv at=200n
+meas tran select_idle find selectv at=1500n
+meas tran calerr find calerrv at=2750n
 
 * time CONV against the TICK that starts calibration convert
-meas tran conv_delay trig v(tick) val=0.6 rise=86 targ v(conv) val=0.6 rise=1
+meas tran conv_delay trig v(tick) val=0.6 rise=88 targ v(conv) val=0.6 rise=1
 let conv_delay_ns = conv_delay * 1e9
 
 * print the figures
@@ -112,9 +125,12 @@ echo "raw_code_2 = $&raw_code_2"
 echo "code_2 = $&code_2"
 echo "valid_2 = $&valid_2"
 echo "conv_delay_ns = $&conv_delay_ns"
+echo "select_sample = $&select_sample"
+echo "select_idle = $&select_idle"
+echo "calerr = $&calerr"
 
 * count the misses
-let failures = (cal_sample ne 1) + (store_sample ne 1) + (conv_on ne 1) + (raw_code ne 37) + (code ne -63) + (valid ne 1) + (under ne 0) + (ovf ne 0) + (run_idle ne 0) + (valid_after_start ne 0) + (raw_code_2 ne 150) + (code_2 ne 50) + (valid_2 ne 1) + (conv_delay_ns lt 0.3) + (conv_delay_ns gt 0.6)
+let failures = (cal_sample ne 1) + (store_sample ne 1) + (conv_on ne 1) + (raw_code ne 37) + (code ne -63) + (valid ne 1) + (under ne 0) + (ovf ne 0) + (run_idle ne 0) + (valid_after_start ne 0) + (raw_code_2 ne 150) + (code_2 ne 50) + (valid_2 ne 1) + (conv_delay_ns lt 0.3) + (conv_delay_ns gt 0.6) + (select_sample ne 1) + (select_idle ne 0) + (calerr ne 0)
 echo "smoke_failures = $&failures"
 .endc
 .end

@@ -4,34 +4,37 @@
 
 // d_cosim lists every vector most significant bit first, so the bridge
 // lists in tav_logic follow the port order of tav_ctrl:
-//   din  = {TICK, WIN, EN, START}
-//   dout = {RUN, CONV, SAMP_STORE, SAMP_CAL, CODE[8:0], RAW[7:0], VALID, UNDER, OVF}
+//   din  = {TICK, WIN, EN, START, RECAL}
+//   dout = {RUN, CONV, SAMP_STORE, SAMP_CAL, SELECT, CODE[8:0], RAW[7:0], VALID, UNDER, OVF, CALERR}
 module tav_ctrl_cosim (
-    input  wire [3:0]  din,
-    output wire [23:0] dout
+    input  wire [4:0]  din,
+    output wire [25:0] dout
 );
 
-    wire       run, conv, samp_store, samp_cal, valid, under, ovf;
+    wire       run, conv, samp_store, samp_cal, select, valid, under, ovf, calerr;
     wire [8:0] code;
     wire [7:0] raw;
 
     tav_ctrl ctrl (
-        .TICK(din[3]),
-        .WIN(din[2]),
-        .EN(din[1]),
-        .START(din[0]),
+        .TICK(din[4]),
+        .WIN(din[3]),
+        .EN(din[2]),
+        .START(din[1]),
+        .RECAL(din[0]),
         .RUN(run),
         .CONV(conv),
         .SAMP_STORE(samp_store),
         .SAMP_CAL(samp_cal),
+        .SELECT(select),
         .CODE(code),
         .RAW(raw),
         .VALID(valid),
         .UNDER(under),
-        .OVF(ovf)
+        .OVF(ovf),
+        .CALERR(calerr)
     );
 
     // Delay the outputs by the clock to output of a standard-cell flop
-    assign #0.3 dout = {run, conv, samp_store, samp_cal, code, raw, valid, under, ovf};
+    assign #0.3 dout = {run, conv, samp_store, samp_cal, select, code, raw, valid, under, ovf, calerr};
 
 endmodule
