@@ -66,4 +66,5 @@ the slow race stopped at 465 ns with "timestep too small ... trouble with node v
 held by a bench source in a copy of the deck the run still stopped on the same node at 527 ns,
 while the sampler and both shifters alone, at the same corner with VS pulled down in 14 mV steps,
 ran clean. The device behind the stop is not found yet. The active selector of the plan is the
-fix for the first part, and the slow rows stay pending until then.
+fix for the first part, and the slow rows stay pending until then. The same copy run with a 10 ps
+maximum step passed 528 ns, so the stop is numerical and moves with the time step.

@@ -199,6 +199,16 @@ class Transient:
         times, rising = self.edges(name)
         return times[~rising]
 
+    # VALID rises that mean a reading
+    # The logic is in reset while EN is low, so a VALID rise then (the co-simulation's
+    # outputs settle from unknown at power-up) carries no code.
+    def valid_rises(self):
+        rises = self.rises("valid")
+        kept = np.array([t for t in rises if self.level("en", t)])
+        if kept.size < rises.size:
+            progress(f"skipped {rises.size - kept.size} VALID rise(s) while EN was low")
+        return kept
+
     def high_intervals(self, name):
         times, rising = self.edges(name)
         intervals = []
@@ -251,7 +261,7 @@ def sweep(trace):
     problems = []
 
     # Collect readings
-    valid = trace.rises("valid")
+    valid = trace.valid_rises()
     starts = trace.rises("start")
     if not valid.size:
         raise Failure("no reading, VALID never rises")
@@ -324,7 +334,7 @@ def wake(trace):
     problems = []
 
     # Find the first code
-    valid = trace.rises("valid")
+    valid = trace.valid_rises()
     if not valid.size:
         raise Failure("no code, VALID never rises")
     first = float(valid[0])

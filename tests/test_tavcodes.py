@@ -109,6 +109,12 @@ def test_bad_ratio(ratio):
     assert process.stdout == ""
 
 
+def test_sweep_ignores_valid_in_reset():
+    glitch, clean = run("sweep", "sweep_reset_glitch"), run("sweep", "sweep_a")
+    assert glitch.code == 0, glitch.stderr
+    assert glitch.figures == clean.figures
+
+
 def test_sweep_energy_from_first_start():
     # sweep_b repeats START inside the 3.3 V reading
     assert run("sweep", "sweep_b")["e_conv_3v3_pj"] == pytest.approx(SWEEP_ENERGY_PJ, rel=1e-4)

@@ -69,7 +69,7 @@ SWEEP_A = [(3.3, 46), (3.008, 29), (2.996, 26), (2.5, 1), (1.8, -52), (1.6, -72)
 SWEEP_B = [(3.3, 44), (2.996, 29), (3.008, 27), (2.5, -1), (1.8, -49), (1.6, -74), (1.0, None), (0.0, None)]
 
 
-def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=None):
+def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=None, reset_glitch=False):
     flags = flags or {}
     waves = {"vddl": Wave(RAIL), "vstore_src": Wave(3.3), "en": Wave(), "start": Wave(), "valid": Wave(),
              "under": Wave(), "ovf": Wave(), "samp_store": Wave(), "v_store": Wave(3.3),
@@ -78,6 +78,8 @@ def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=No
         waves[f"raw{bit}"] = Wave()
     for bit in range(9):
         waves[f"code{bit}"] = Wave()
+    if reset_glitch:
+        waves["valid"].pulse(2 * NS, 5 * NS)
     waves["en"].step(10 * NS, RAIL)
 
     for index, (vin, code) in enumerate(readings):
@@ -316,6 +318,7 @@ def main():
     sweep_case("sweep_under_zero", SWEEP_A, flags={0.0: (0, -N_CAL, 0)})
     sweep_case("sweep_no_1v8", [(1.83 if v == 1.8 else v, c) for v, c in SWEEP_A])
     sweep_case("sweep_open", SWEEP_A, dangling_start=True)
+    sweep_case("sweep_reset_glitch", SWEEP_A, reset_glitch=True)
 
     print("making wake cases", file=sys.stderr)
     wake_case("wake_a")
