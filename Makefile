@@ -37,10 +37,17 @@ smoke: build/tav_ctrl.vvp benches/tb/ctrl_smoke.sp benches/tb/tav_logic.spice
 	@grep -q '^smoke_failures = 0$$' $(SMOKE)/ctrl_smoke.log || { echo "smoke: FAIL"; exit 1; }
 	@echo "smoke: pass"
 
-.PHONY: test tables sweep
+.PHONY: test tables sim
 test: build/tav_ctrl.vvp
 	python3 -m pytest -v tests
 	$(MAKE) rtl-check
 
 tables:
 	python3 scripts/tables.py
+
+# Run the main job, a conversion sweep of the whole circuit at the typical corner
+SWEEP_RUN := build/signoff/tavsense.sim.sweep/spec/sweep/tt
+
+sim: all
+	signoff sim signoff/tavsense.toml sweep --corner tt; status=$$?; \
+	grep -h ': input ' $(SWEEP_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below gives the failing case, its severity,
-the fix and the run or test that covers it. "Not built yet" means that the covering run belongs to
-later work and is listed in signoff/pending.
+The plan was reviewed before design work, and the revised plan again after the first cut. Each
+finding below gives the failing case, its severity, the fix and the run or test that covers it.
+"Not built yet" means that the covering run belongs to later work and is listed in
+signoff/pending. Figures are from the schematic at typical unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -17,57 +18,63 @@ later work and is listed in signoff/pending.
      - error budget worked at 1.8 and 3.0 V instead of the ends, 1.6 and 3.3 V
      - serious
      - k budgeted at 1.6 and 3.3 V
-     - discharge bench k at five voltages (run); sweep err_typ and err_all (not built yet)
+     - discharge bench k at five voltages (run); sweep readings at 1.6 and 3.3 V, err_typ (run at
+       typical) and err_all (corners pending)
    * - DR2
      - MOS and wiring charge on VS does not fit beside the MIM load
      - serious
-     - MIM load on the early node, Cs 6.2 pF
-     - discharge bench k figures and lsb_3v3 (run)
+     - MIM load on an early node, Cs 6.2 pF
+     - discharge bench k figures and lsb_3v3 (run); energy from the sweep (run at typical)
    * - DR3
      - up-shifter contention grows at slow and 3.3 V
      - serious
      - up-shifter whose pull-up stacks are opened by later chain nodes
-     - discharge bench at typical (run); slow not run yet
+     - discharge bench at typical (run); the slow discharge is pending with the slow corner
    * - DR4
      - k not flat with VS at typical
      - serious
-     - long stage after the MIM node, k_typ fitted at typical
-     - discharge bench k(V) (run); sweep err_typ (not built yet)
+     - stage after the MIM node free of crowbar, k_typ fitted at typical
+     - discharge bench k(V) (run); sweep err_typ (run at typical)
    * - DR5
      - passive selector lags inside its dead band
      - serious
-     - active selector; still open
-     - startup bench vmax_short_mv, switch_off and vmax_droop_mv, backfeed bench (run, failing rows listed)
+     - active selector
+     - startup and backfeed benches (run, failing rows pending); sweep 2.5 V reading after 3.0 V
+       (run at typical)
    * - DR6
      - START cannot wake a stopped loop
      - serious
      - asynchronous request, RUN = EN and (busy or request)
-     - make smoke and make rtl-check (run); sweep readings (not built yet)
+     - make rtl-check and make smoke (run); the sweep's seven readings, each started by START on a
+       stopped loop (run at typical)
    * - DR7
      - wake row cannot be measured as sequenced
      - serious
      - every reading starts on START
-     - tavcodes tests with a wrong first code and a mistimed step (run); wake bench (not built yet)
+     - wake bench (run at typical, slow pending); tavcodes tests with a wrong first code and a
+       mistimed step (run)
    * - DR8
      - loop hangs when VS is too low to switch
      - serious
      - DONE completes on the granted side; calibration range check in tav_ctrl
-     - race bench (run, the reference side completes every step); wake cases (not built yet)
+     - sweep readings at 1.0 and 0 V end with VALID and UNDER (run at typical); make rtl-check
+       for rejected calibrations; the wake case with EN before VCAL is not built yet
    * - DR9
      - block benches do not reproduce the loop
      - serious
-     - discharge and race run the whole analog top with Cs sampled
-     - discharge and race benches (run)
+     - discharge, race and point run the whole analog top with Cs sampled
+     - discharge, race and point benches (run)
    * - DR10
      - CI time has no margin
      - serious
      - mismatch row on the core, faults on short benches
-     - CPU times in README.md (race and discharge run)
+     - CPU times and the CI wall time in README.md (run); the 30-minute target is not met yet
    * - DR11
      - CODE wraps below about 1.08 V
      - serious
      - nine-bit CODE, UNDER flag
-     - tavcodes tests sweep_wrap and sweep_under_zero (run); sweep 1.0 and 0 V readings (not built yet)
+     - sweep 1.0 and 0 V readings (run at typical); tavcodes tests sweep_wrap and
+       sweep_under_zero (run)
    * - DR12
      - WIN may change just after TICK
      - minor
@@ -77,33 +84,57 @@ later work and is listed in signoff/pending.
      - sampling time constant lines disagree
      - minor
      - 64 sample ticks, at most 14 ns
-     - switch sizing runs of tav_sampler (scratch runs); sweep 1.6 V at fast (not built yet)
+     - sweep 1.6 V reading (run at typical; fast pending with the corners)
    * - DR14
      - idle current at the kit's upper leakage
      - minor
      - stacked and reverse-biased off devices
-     - idle bench (not built yet)
+     - idle bench at fast and 85 C (run, met)
    * - DR15
      - 1.2 V rail energy underestimated
      - minor
      - energy rebudgeted at 75 pJ
-     - sweep e_conv_3v3_pj (not built yet)
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - case
-     - status
-     - covered by
-   * - Back-to-back readings near 2.5 V drain VMAX
-     - held; still open, VMAX sags 206 mV after 20 readings at typical
-     - startup bench vmax_droop_mv, own row vmax_repeat (pending)
-   * - With VDD12 absent both switches turn on
-     - held for a plain shifter; fixed by a hold-off device in tav_lshift that needs only VMAX
-     - backfeed bench part with VDD12 at 0 V (run, met at tt, slow and fast)
-   * - Supply or temperature drift after calibration
-     - held for the plan; not built yet
-     - pending item recalibration
+     - sweep e_conv_3v3_pj (run at typical)
+   * - DR16
+     - repeated readings near 2.5 V drain VMAX
+     - serious
+     - active selector strobed by SELECT
+     - startup bench vmax_droop_mv, own row vmax_repeat (run, pending); sweep-long not built yet
+   * - DR17
+     - both switches turn on while VDD12 is absent
+     - serious
+     - hold-off in tav_lshift that needs only VMAX
+     - backfeed bench part with VDD12 at 0 V (run); startup cases with VDD12 absent not built yet
+   * - DR18
+     - supply or temperature drift after calibration
+     - serious
+     - RECAL, measured drift of V_end and a recalibration rule
+     - RECAL in tav_ctrl, make rtl-check (run); drift bench and race at both supplies and
+       temperatures not built yet (pending item recalibration)
+   * - DR19
+     - SELECT and the switch change on the same tick
+     - serious
+     - select phase of 2 ticks before every sample
+     - make rtl-check counts the ticks from SELECT to each sample and checks that SELECT falls
+       with CONV (run); the selector itself is not in tav_top yet
+   * - DR20
+     - the selector's choice is never renewed while calibration repeats
+     - serious
+     - SELECT falls after every conversion; at most four calibrations, then CALERR
+     - make rtl-check with every recalibration code out of range (run); the wake case with EN
+       before VCAL is not built yet
+   * - DR21
+     - the startup rows still rest on the passive pair
+     - serious
+     - each off switch's PMOS gate held at the higher of its source and VMAX
+     - startup bench (run, pending)
+   * - DR22
+     - V_end passes 1.6 V at ss, -40 C and VDD12 = 1.32 V
+     - serious
+     - V_end budgeted at most 1.45 V there, calibration range over supply and temperature
+     - own row v_end_high_supply and the crossings run, not built yet
+   * - DR23
+     - merging the chains removes the cell that lsb_3v3 names
+     - serious
+     - the chains are one cell, tav_chains, which the lock's lsb_3v3 names
+     - discharge bench lsb_3v3 on tav_chains (run); the extracted cell is not drawn yet

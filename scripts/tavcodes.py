@@ -283,6 +283,10 @@ def sweep(trace):
     below = [r for r in readings if r["vin"] < V_LOW - MATCH_TOLERANCE]
     for r in inside:
         r["err"] = law(r["code"]) - r["vin"]
+        progress(f"input {r['vin']:.3f} V: CODE {r['code']}, reads {law(r['code']):.4f} V, "
+                 f"error {r['err'] * 1e3:+.1f} mV")
+    for r in below:
+        progress(f"input {r['vin']:.3f} V: RAW {r['raw']}, UNDER {int(r['under'])}, out of range")
 
     # Pick the nominal readings
     picks = {}

@@ -1,0 +1,42 @@
+* tavsense whole circuit
+
+.include ../../cells/tav_top.spice
+.include tav_logic.spice
+
+* Every node of the unpowered loop and the sampled node VS sit between off devices
+* at time zero, so the operating point needs a shunt to converge without the
+* transient fallback. It adds about 1 pA a node.
+.option rshunt=1e12
+
+* ramp the supplies
+* VDD12 and the logic rail start at 0 V, so the operating point is the trivial one
+* and every latch in the loop is set by the circuit itself as the rails rise.
+VDD12 vdd12 0 pwl 0 0 10n {vdd}
+VL vddl 0 pwl 0 0 10n {vdd}
+VCAL vcal_src 0 {vcal}
+RCAL vcal_src vcal 1k
+
+* feed the storage node from the deck's vstore_src
+RSTORE vstore_src vstore 1k
+
+* enable after the rails
+VEN en_src 0 pwl 0 0 20n 0 20.2n {vdd}
+REN en_src en_in 100
+XBEN en en_in vddl 0 sg13g2_buf_1
+
+* take requests from the deck's start_src, with RECAL held low
+RSTART start_src start 100
+VRECAL recal_src 0 0
+RRECAL recal_src recal 100
+
+* converter
+XDUT vstore vcal vdd12 0 en run conv samp_store samp_cal tick win tav_top
+
+* logic in co-simulation
+XLOGIC tick win en start recal run conv samp_store samp_cal select
++ code0 code1 code2 code3 code4 code5 code6 code7 code8
++ raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7
++ valid under ovf calerr vddl 0 tav_logic
+
+* load SELECT as the selector's level shifter input would
+XLSELECT select_l select vddl 0 sg13g2_buf_1
