@@ -1,6 +1,6 @@
 // tav_ctrl
 
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module tav_ctrl #(
     parameter int NCAL_MIN = 40,

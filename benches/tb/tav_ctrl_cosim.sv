@@ -1,6 +1,10 @@
 // tav_ctrl co-simulation wrapper
 
-`timescale 1ns/1ps
+`timescale 1ns/100ps
+
+// The co-simulation shim reports a time reversal whenever ngspice rejects a step that
+// Icarus has already passed by more than one time precision. ngspice backs up by tens of
+// picoseconds, so the logic runs on a 100 ps precision, and its events land within 100 ps.
 
 // d_cosim lists every vector most significant bit first, so the bridge
 // lists in tav_logic follow the port order of tav_ctrl:

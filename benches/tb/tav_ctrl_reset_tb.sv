@@ -1,6 +1,6 @@
 // tav_ctrl reset check
 
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module tav_ctrl_reset_tb;
 
