@@ -68,3 +68,28 @@ while the sampler and both shifters alone, at the same corner with VS pulled dow
 ran clean. The device behind the stop is not found yet. The active selector of the plan is the
 fix for the first part, and the slow rows stay pending until then. The same copy run with a 10 ps
 maximum step passed 528 ns, so the stop is numerical and moves with the time step.
+
+Co-simulation outputs at power-up
+---------------------------------
+
+In the first whole-circuit sweep VALID rose for a few nanoseconds while the rails ramped, because
+the bridge outputs sit at half the rail until Icarus has evaluated its first events, and
+tavcodes.py counted it as a reading of code 0. The logic is in reset while EN is low, so
+tavcodes.py now counts only VALID rises while EN is high (test case sweep_reset_glitch), and the
+benches start their record at 15 ns.
+
+Time reversal in the co-simulation
+----------------------------------
+
+Every whole-circuit run printed a few "Error: time reversal ... in Icarus Shim VPI" lines. ngspice
+had rejected a time step of tens of picoseconds after Icarus had already passed it, and the shim
+reports any such step that exceeds one Verilog time precision. The logic now runs on a precision
+of 100 ps, which is finer than any of its delays.
+
+Whole-circuit simulation time
+-----------------------------
+
+The whole circuit at typical simulated at about 250 CPU-seconds a microsecond of active loop,
+three times the core alone. Twenty kit buffers on the outputs that only the bench reads (CODE,
+RAW and the flags) took a quarter of that (506 against 373 s for the first 2 us), so those
+outputs now leave the bridge directly. The full sweep at typical still takes about 55 CPU-minutes.

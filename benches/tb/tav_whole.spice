@@ -4,8 +4,8 @@
 .include tav_logic.spice
 
 * Every node of the unpowered loop and the sampled node VS sit between off devices
-* at time zero, so the operating point needs a shunt to converge without the
-* transient fallback. It adds about 1 pA a node.
+* at time zero. The shunt lets gmin stepping find the operating point at typical
+* (slow still needs the transient fallback). It adds about 1 pA a node.
 .option rshunt=1e12
 
 * ramp the supplies

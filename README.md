@@ -42,10 +42,12 @@ otherwise. Nothing is extracted yet, and no figure comes from a model. The whole
 
 | figure | value | limit | bench | CPU time at typical |
 |---|---|---|---|---|
-| largest calibrated error, 1.6 to 3.3 V (err_max_mv) | 49.7 mV, at 3.3 V | at most 60 mV | sweep (1) | 55 min |
-| calibrated error at 1.8 / 3.0 V | -6.2 / -14.3 mV | within 100 mV | sweep (1) | |
+| largest calibrated error, 1.6 to 3.3 V (err_max_mv) | 49.7 mV at 3.3 V (74.6 slow, 99.5 fast) | at most 60 mV at tt, 100 mV at every corner | sweep (1), corners from CI (4) | 55 min |
+| calibrated error at 1.6 / 1.8 / 3.0 V | -26.8 / -6.2 / -14.3 mV | within 100 mV at 1.8 and 3.0 V | sweep (1) | |
 | raw codes at 3.3 / 2.5 / 1.6 V | 106 / 72 / 12 | 1.6 V at least 1 | sweep (1) | |
 | UNDER at 1.0 and 0 V | 1 and 1, RAW 0 | | sweep (1) | |
+| enable to first code at 3.3 V (START at 4 us) | 5.92 us | at most 12 us at slow | wake (1) | 19 min |
+| conversion of 3.3 V, sample start to VALID | 1.92 us | at most 6 us at slow | wake (1) | |
 | energy of a 3.3 V reading | 81.9 pJ | at most 100 pJ | sweep (1) | |
 | calibrated error of the 3.3 V reading after the logic changes | -49.7 mV, RAW 110, n_cal 76 | | sweep, cut after the first reading (2) | 15 min |
 | calibrated error at 3.0 V, core | -14.3 mV (n_cal 72, n_3v0 95) | within 60 mV | point | 4 min a sample |
@@ -62,15 +64,21 @@ otherwise. Nothing is extracted yet, and no figure comes from a model. The whole
 | switches off through the ramps | 0 | 1 | startup | |
 | VMAX sag after 20 readings at 2.5 V | 206 mV | at most 50 mV | startup | |
 
-(1) The full sweep ran on the sources before the select phase, the clocked latch keepers and the
+(1) The full sweep and the wake run ran on the sources before the select phase, the clocked latch keepers and the
 unbuffered bench outputs were added, with its step budget of 20 ns a tick, 25.5 us in all.
 (2) The same deck on the committed sources, stopped after the first reading, run outside signoff on
-the deck that `signoff sim` wrote. (3) Run before the latch keepers of tav_mutex and tav_siggen were
+the deck that `signoff sim` wrote. (4) The CI run on the committed sources (`bash .ci/run` in a clean clone with an empty HOME, 3140 s
+of wall time on 8 cores) gave at tt err_max_mv 49.7, err_1v8_mv -20.0, err_3v0_mv -14.3, raw_1v6 16
+and 83.6 pJ; at slow 74.6, -47.3, +8.9 mV and raw_1v6 15; at fast 99.5, +50.1, -60.0 mV and
+raw_1v6 21. Its wake run at slow gave 6.48 us to the first code and 2.44 us for the conversion, and
+19 of the 30 mismatch samples of the point bench gave -14.3 or -37.2 mV while 11 stopped with
+"timestep too small" on node vstore. (3) Run before the latch keepers of tav_mutex and tav_siggen were
 clocked, which moved V_end from 1.459 to 1.428 V in the race bench.
 
 The calibrated error is largest at 3.3 V, where the rise of k with VS (18 percent from 1.6 to
-3.3 V) reads through the single ratio k_typ. The slow corner does not convert yet, and the fast
-corner's k lies 10 to 18 percent above k_typ. Every open row is listed in signoff/pending with
+3.3 V) reads through the single ratio k_typ. At fast, k lies 3 to 18 percent above k_typ and the
+error reaches 99.5 mV. The slow race and discharge runs stop with "timestep too small" on node
+vcal. Every open row is listed in signoff/pending with
 its reason, and doc/failures.rst keeps each design failure met so far.
 
 ## Commands
