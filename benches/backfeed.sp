@@ -1,10 +1,10 @@
 * back-feed between the storage node and the calibration input
 
-* supplies: logic rail dropped to 0 V for the last part
-VDD12 vdd12 0 pwl(0 {vdd} 10.2u {vdd} 10.4u 0)
-VST store_src 0 pwl(0 {1.6 + 0} 5.0u {1.6 + 0} 5.1u {2.3 + 0} 10.0u {2.3 + 0} 10.1u {1.6 + 0})
+* supplies: ramped from 0 V at the start, logic rail dropped to 0 V for the last part
+VDD12 vdd12 0 pwl(0 0 10n {vdd} 10.2u {vdd} 10.4u 0)
+VST store_src 0 pwl(0 0 10n {1.6 + 0} 5.0u {1.6 + 0} 5.1u {2.3 + 0} 10.0u {2.3 + 0} 10.1u {1.6 + 0})
 RST store_src vstore 1k
-VCL cal_src 0 {vcal}
+VCL cal_src 0 pwl(0 0 10n {vcal})
 RCL cal_src vcal 1k
 
 * sample controls through kit buffers

@@ -19,8 +19,11 @@
 .param read7={read6 + 90*step + move + settle}
 .csparam stop={read7 + 90*step}
 
+* raise VCAL once VMAX has followed the storage node
+VCAL vcal_src 0 pwl 0 0 60n 0 70n {vcal}
+
 * step the storage node down after each reading
-VSTORE vstore_src 0 pwl 0 3.3
+VSTORE vstore_src 0 pwl 0 0 10n 3.3
 + {read2 - move - settle} 3.3 {read2 - settle} 3.0
 + {read3 - move - settle} 3.0 {read3 - settle} 2.5
 + {read4 - move - settle} 2.5 {read4 - settle} 1.8

@@ -18,8 +18,8 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - error budget worked at 1.8 and 3.0 V instead of the ends, 1.6 and 3.3 V
      - serious
      - k budgeted at 1.6 and 3.3 V
-     - discharge bench k at five voltages (run); sweep readings at 1.6 and 3.3 V, err_typ (run at
-       typical) and err_all (corners pending)
+     - discharge bench k at five voltages (run); sweep readings at 1.6 and 3.3 V, err_typ and
+       err_all (run in CI at tt, slow and fast)
    * - DR2
      - MOS and wiring charge on VS does not fit beside the MIM load
      - serious
@@ -29,7 +29,8 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - up-shifter contention grows at slow and 3.3 V
      - serious
      - up-shifter whose pull-up stacks are opened by later chain nodes
-     - discharge bench at typical (run); the slow discharge is pending with the slow corner
+     - discharge bench at typical and fast (run in CI); the slow discharge stops on node vcal and
+       is pending
    * - DR4
      - k not flat with VS at typical
      - serious
@@ -51,8 +52,8 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - wake row cannot be measured as sequenced
      - serious
      - every reading starts on START
-     - wake bench (run at typical, slow pending); tavcodes tests with a wrong first code and a
-       mistimed step (run)
+     - wake bench (run in CI at tt, slow and fast; wake_time and conv_time judged at slow);
+       tavcodes tests with a wrong first code and a mistimed step (run)
    * - DR8
      - loop hangs when VS is too low to switch
      - serious
@@ -84,7 +85,7 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - sampling time constant lines disagree
      - minor
      - 64 sample ticks, at most 14 ns
-     - sweep 1.6 V reading (run at typical; fast pending with the corners)
+     - sweep 1.6 V reading (run in CI at tt, slow and fast; code_1v6)
    * - DR14
      - idle current at the kit's upper leakage
      - minor

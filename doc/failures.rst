@@ -93,3 +93,21 @@ The whole circuit at typical simulated at about 250 CPU-seconds a microsecond of
 three times the core alone. Twenty kit buffers on the outputs that only the bench reads (CODE,
 RAW and the flags) took a quarter of that (506 against 373 s for the first 2 us), so those
 outputs now leave the bridge directly. The full sweep at typical still takes about 55 CPU-minutes.
+
+Transient fallback in the remaining benches
+-------------------------------------------
+
+The CI run noted that wake, lshift and backfeed needed ngspice's transient fallback for their
+operating point at slow, because their sources sat at full voltage at time zero. Every supply and
+source of those benches now ramps from 0 V over 10 ns, the higher of VSTORE and VCAL first in the
+whole-circuit benches, and the level shifter's edges are counted from 20 ns. Runs of lshift and
+backfeed at tt, slow and fast, and the first 242 ns of sweep and wake at slow, then started from
+a trivial operating point.
+
+Mismatch samples stopping on node vstore
+----------------------------------------
+
+In the CI run, 11 of the 30 mismatch samples of the point bench stopped with "timestep too small
+... trouble with node vstore" partway through the first conversion, while the other 19 read
+-14.3 or -37.2 mV at 3.0 V. This is the same numerical stop as on node vcal at slow. Its device is
+not found yet, so err_3v0_mismatch stays pending.

@@ -4,20 +4,20 @@
 .include tav_logic.spice
 
 * Every node of the unpowered loop and the sampled node VS sit between off devices
-* at time zero. The shunt lets gmin stepping find the operating point at typical
-* (slow still needs the transient fallback). It adds about 1 pA a node.
+* at time zero. The shunt adds about 1 pA a node.
 .option rshunt=1e12
 
 * ramp the supplies
-* VDD12 and the logic rail start at 0 V, so the operating point is the trivial one
+* Every supply and source starts at 0 V, so the operating point is the trivial one
 * and every latch in the loop is set by the circuit itself as the rails rise.
 VDD12 vdd12 0 pwl 0 0 10n {vdd}
 VL vddl 0 pwl 0 0 10n {vdd}
-VCAL vcal_src 0 {vcal}
-RCAL vcal_src vcal 1k
 
-* feed the storage node from the deck's vstore_src
+* feed both inputs from the deck's vstore_src and vcal_src
+* Each deck raises the higher source first, because the passive selector follows only a
+* source that leads the other by a threshold.
 RSTORE vstore_src vstore 1k
+RCAL vcal_src vcal 1k
 
 * enable after the rails
 VEN en_src 0 pwl 0 0 20n 0 20.2n {vdd}
