@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and the revised plan again after the first cut. Each
 finding below gives the failing case, its severity, the fix and the run or test that covers it.
 "Not built yet" means that the covering run belongs to later work and is listed in
-signoff/pending. Figures are from the schematic at typical unless a corner is named.
+signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - MOS and wiring charge on VS does not fit beside the MIM load
      - serious
      - MIM load on an early node, Cs 6.2 pF
-     - discharge bench k figures and lsb_3v3 (run); energy from the sweep (run at typical)
+     - discharge bench k figures and lsb_3v3 (run); energy from the sweep (CI run at tt)
    * - DR3
      - up-shifter contention grows at slow and 3.3 V
      - serious
@@ -35,19 +35,19 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - k not flat with VS at typical
      - serious
      - stage after the MIM node free of crowbar, k_typ fitted at typical
-     - discharge bench k(V) (run); sweep err_typ (run at typical)
+     - discharge bench k(V) (run); sweep err_typ (CI run, tt, slow and fast)
    * - DR5
      - passive selector lags inside its dead band
      - serious
      - active selector
      - startup and backfeed benches (run, failing rows pending); sweep 2.5 V reading after 3.0 V
-       (run at typical)
+       (CI run, tt, slow and fast)
    * - DR6
      - START cannot wake a stopped loop
      - serious
      - asynchronous request, RUN = EN and (busy or request)
      - make rtl-check and make smoke (run); the sweep's seven readings, each started by START on a
-       stopped loop (run at typical)
+       stopped loop (CI run, tt, slow and fast)
    * - DR7
      - wake row cannot be measured as sequenced
      - serious
@@ -58,7 +58,7 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - loop hangs when VS is too low to switch
      - serious
      - DONE completes on the granted side; calibration range check in tav_ctrl
-     - sweep readings at 1.0 and 0 V end with VALID and UNDER (run at typical); make rtl-check
+     - sweep readings at 1.0 and 0 V end with VALID and UNDER (CI run, tt, slow and fast); make rtl-check
        for rejected calibrations; the wake case with EN before VCAL is not built yet
    * - DR9
      - block benches do not reproduce the loop
@@ -74,7 +74,7 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - CODE wraps below about 1.08 V
      - serious
      - nine-bit CODE, UNDER flag
-     - sweep 1.0 and 0 V readings (run at typical); tavcodes tests sweep_wrap and
+     - sweep 1.0 and 0 V readings (CI run, tt, slow and fast); tavcodes tests sweep_wrap and
        sweep_under_zero (run)
    * - DR12
      - WIN may change just after TICK
@@ -95,7 +95,7 @@ signoff/pending. Figures are from the schematic at typical unless a corner is na
      - 1.2 V rail energy underestimated
      - minor
      - energy rebudgeted at 75 pJ
-     - sweep e_conv_3v3_pj (run at typical)
+     - sweep e_conv_3v3_pj (CI run at tt)
    * - DR16
      - repeated readings near 2.5 V drain VMAX
      - serious

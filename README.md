@@ -35,51 +35,44 @@ reading, so the calibrated code c = n - n_cal reads back through V = 2.5 V (1 - 
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads) at the typical
-corner, made by `signoff sim signoff/tavsense.toml BENCH --corner tt` unless the row says
-otherwise. Nothing is extracted yet, and no figure comes from a model. The whole-circuit rows
-(sweep, wake) run the analog top on transistors with tav_ctrl in Icarus through d_cosim.
+Every figure below is from the schematic (transistors with estimated wire loads), made by one CI
+run of the committed sources (`bash .ci/run` in a clean clone with an empty HOME, 2808 s of wall
+time on 8 cores, ending in SIGNOFF OPEN). Nothing is extracted yet, and no figure comes from a
+model. The whole-circuit benches (sweep, wake) run the analog top on transistors with tav_ctrl in
+Icarus through d_cosim. A dash means that the corner is not judged for that bench, and "stops"
+means that ngspice stopped with "timestep too small" on node vcal.
 
-| figure | value | limit | bench | CPU time at typical |
-|---|---|---|---|---|
-| largest calibrated error, 1.6 to 3.3 V (err_max_mv) | 49.7 mV at 3.3 V (74.6 slow, 99.5 fast) | at most 60 mV at tt, 100 mV at every corner | sweep (1), corners from CI (4) | 55 min |
-| calibrated error at 1.6 / 1.8 / 3.0 V | -26.8 / -6.2 / -14.3 mV | within 100 mV at 1.8 and 3.0 V | sweep (1) | |
-| raw codes at 3.3 / 2.5 / 1.6 V | 106 / 72 / 12 | 1.6 V at least 1 | sweep (1) | |
-| UNDER at 1.0 and 0 V | 1 and 1, RAW 0 | | sweep (1) | |
-| enable to first code at 3.3 V (START at 4 us) | 5.92 us | at most 12 us at slow | wake (1) | 19 min |
-| conversion of 3.3 V, sample start to VALID | 1.92 us | at most 6 us at slow | wake (1) | |
-| energy of a 3.3 V reading | 81.9 pJ | at most 100 pJ | sweep (1) | |
-| calibrated error of the 3.3 V reading after the logic changes | -49.7 mV, RAW 110, n_cal 76 | | sweep, cut after the first reading (2) | 15 min |
-| calibrated error at 3.0 V, core | -14.3 mV (n_cal 72, n_3v0 95) | within 60 mV | point | 4 min a sample |
-| idle current, fast and 85 C | 8.25 nA (0.14 nA at tt) | at most 30 nA | idle | 12 s |
-| V_end (VS at the first loss) | 1.428 V | at most 1.6 V | race | 2 min |
-| raw code from 1.8 V, core | 32 | | race | |
-| WIN setup to TICK, least | 0.67 ns | | race | |
-| LSB at 3.3 V | 28.2 mV (30.1 mV fast) | at most 30 mV | discharge (3) | 7 min |
-| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V | 7.21 / 7.47 / 7.81 / 8.25 / 8.54 x 1e-3 | | discharge (3) | |
-| k_fit over 1.6 to 3.3 V (the datasheet's k_typ) | 0.00769 | | discharge (3) | |
-| level shifter toggles at 1.6 V (slow) | 1 | 1 | lshift | 3 s |
-| back-feed, largest | 0.0046 nA | at most 10 nA | backfeed | 5 s |
-| VMAX short after ramps | 0.001 mV (158 mV slow) | at most 100 mV | startup | 33 s |
-| switches off through the ramps | 0 | 1 | startup | |
-| VMAX sag after 20 readings at 2.5 V | 206 mV | at most 50 mV | startup | |
+| figure | tt | slow | fast | limit | bench |
+|---|---|---|---|---|---|
+| largest calibrated error, 1.6 to 3.3 V | 49.7 mV | 74.6 mV | 99.5 mV | 60 mV at tt, 100 mV | sweep |
+| calibrated error at 1.8 V | -20.0 mV | -47.3 mV | +50.1 mV | within 100 mV | sweep |
+| calibrated error at 3.0 V | -14.3 mV | +8.9 mV | -60.0 mV | within 100 mV | sweep |
+| raw codes at 3.3 / 2.5 / 1.6 V | 110 / 76 / 16 | 114 / 79 / 15 | 107 / 75 / 21 | 1.6 V at least 1 | sweep |
+| UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep |
+| energy of a 3.3 V reading | 83.6 pJ | 75.0 pJ | 97.7 pJ | 100 pJ at tt | sweep |
+| enable to first code at 3.3 V (START at 4 us) | - | 6.48 us | - | 12 us at slow | wake |
+| conversion of 3.3 V, sample start to VALID | - | 2.44 us | - | 6 us at slow | wake |
+| calibrated error at 3.0 V, 30 mismatch samples | 19 samples -14.3 or -37.2 mV, 11 stop on node vstore | - | - | within 60 mV | point |
+| idle current | - | - | 8.25 nA | 30 nA at fast | idle |
+| V_end (VS at the first loss) | 1.428 V | stops | 1.362 V | 1.6 V | race |
+| LSB at 3.3 V | 28.2 mV | stops | 30.1 mV | 30 mV | discharge |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.21 / 7.47 / 7.81 / 8.25 / 8.54 | stops | 7.96 / 8.23 / 8.55 / 8.90 / 9.12 | | discharge |
+| k_fit over 1.6 to 3.3 V | 0.00769 (k_typ) | stops | 0.00844 | | discharge |
+| level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift |
+| back-feed, largest | 0.010 nA | 0.0047 nA | 2.2 nA | 10 nA | backfeed |
+| VMAX short after ramps | 0.001 mV | 158 mV | 0.007 mV | 100 mV | startup |
+| switches off through the ramps | 0 | 0 | 0 | 1 | startup |
+| VMAX sag after 20 readings at 2.5 V | 206 mV | 424 mV | 104 mV | 50 mV (own row) | startup |
 
-(1) The full sweep and the wake run ran on the sources before the select phase, the clocked latch keepers and the
-unbuffered bench outputs were added, with its step budget of 20 ns a tick, 25.5 us in all.
-(2) The same deck on the committed sources, stopped after the first reading, run outside signoff on
-the deck that `signoff sim` wrote. (4) The CI run on the committed sources (`bash .ci/run` in a clean clone with an empty HOME, 3140 s
-of wall time on 8 cores) gave at tt err_max_mv 49.7, err_1v8_mv -20.0, err_3v0_mv -14.3, raw_1v6 16
-and 83.6 pJ; at slow 74.6, -47.3, +8.9 mV and raw_1v6 15; at fast 99.5, +50.1, -60.0 mV and
-raw_1v6 21. Its wake run at slow gave 6.48 us to the first code and 2.44 us for the conversion, and
-19 of the 30 mismatch samples of the point bench gave -14.3 or -37.2 mV while 11 stopped with
-"timestep too small" on node vstore. (3) Run before the latch keepers of tav_mutex and tav_siggen were
-clocked, which moved V_end from 1.459 to 1.428 V in the race bench.
+CPU time at typical, from `signoff sim signoff/tavsense.toml BENCH --corner tt` on this machine
+with the other cores mostly idle: sweep about 55 minutes (25.5 us simulated), wake about 19
+minutes, point about 4 minutes a sample, discharge 4 minutes, race 2 minutes, startup 33 s,
+idle 12 s, backfeed 5 s and lshift 3 s.
 
 The calibrated error is largest at 3.3 V, where the rise of k with VS (18 percent from 1.6 to
-3.3 V) reads through the single ratio k_typ. At fast, k lies 3 to 18 percent above k_typ and the
-error reaches 99.5 mV. The slow race and discharge runs stop with "timestep too small" on node
-vcal. Every open row is listed in signoff/pending with
-its reason, and doc/failures.rst keeps each design failure met so far.
+3.3 V at tt) reads through the single ratio k_typ, and at fast, where k lies 3 to 18 percent
+above k_typ. The slow race and discharge runs and 11 of the mismatch samples stop numerically
+(doc/failures.rst). Every open row is listed in signoff/pending with its reason.
 
 ## Commands
 
