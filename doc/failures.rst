@@ -35,3 +35,35 @@ about 0.3 pC from VMAX that only subthreshold current returns. Twenty back-to-ba
 VMAX by 206 mV at typical (startup bench). A larger VMAX capacitor lowers the sag a reading but
 lets VMAX lag a ramping source longer, which turns the switches on during start-up. This is still
 open: the fix is an active selector.
+
+k slope with VS in the sensed chain
+-----------------------------------
+
+The first sensed chain drew a fraction k of Cs that rose 18 percent from 1.6 to 3.3 V at typical
+(0.00721 to 0.00854). The stages after the MIM node were inverters, and the slow MIM edge kept
+both of their devices on, so their crossover charge grew with VS. The keeper on node a fought the
+clock pull-down at full strength and put 5 fF of gate on node b. The MOS load was more than half
+of the step charge, and the charge per volt of an hv gate rises about 16 percent from 1.6 to
+3.3 V (switched charge table).
+
+Every stage on VS is now released by an earlier node and disabled by a later one. The MIM node
+(24.6 fF) discharges through a switch on b, a footer on CLKS and a limiter whose gate is on VS,
+which sets the delay, and SENSE finishes the discharge. SENSE rises through a pull-up that node a
+shuts before the MIM node rises again. The keeper on node a has its gate on CLKS, so it is weak
+while the clock pulls a down. In a one-step study of the chain the current that flows from VS to
+VSS through a whole stage is 0.8 percent of the step charge at 3.3 V at typical, 1.1 percent at
+slow and 1.0 percent at fast.
+
+`signoff sim signoff/tavsense.toml discharge --corner tt` then gave the figures below (225
+CPU-seconds), and the race bench gave V_end = 1.421 V.
+
+======  =======  =======  =======  =======  =======  =======  =========
+corner  k_1v6    k_2v0    k_2v5    k_3v0    k_3v3    k_fit    lsb_3v3
+======  =======  =======  =======  =======  =======  =======  =========
+tt      0.00693  0.00697  0.00698  0.00700  0.00702  0.00698  23.2 mV
+======  =======  =======  =======  =======  =======  =======  =========
+
+The discharge runs at fast (1.10 us) and slow (1.69 us) stop with "timestep too small ... trouble
+with node vcal", the open numerical stop of the sampler. Intermediate versions of the chain stopped
+the typical run the same way at different times, and one lost its operating point when the limiter
+and the feedback path shared a footer node.
