@@ -33,8 +33,8 @@ Passive selector in its dead band
 With VSTORE = VCAL = 2.5 V both selector devices sit at zero gate drive, and each reading takes
 about 0.3 pC from VMAX that only subthreshold current returns. Twenty back-to-back readings sag
 VMAX by 206 mV at typical (startup bench). A larger VMAX capacitor lowers the sag a reading but
-lets VMAX lag a ramping source longer, which turns the switches on during start-up. This is still
-open: the fix is an active selector.
+lets VMAX lag a ramping source longer, which turns the switches on during start-up. The fix is
+the active selector described below.
 
 WIN latch keeper at the slow corner
 -----------------------------------
@@ -56,8 +56,8 @@ ngspice fell back to a transient one, which gave NaN at ss and -40 C. The core b
 VDD12, the logic rail, VCAL and VSTORE from 0 V over 10 ns at time zero. The slow race then starts
 from a trivial operating point with no stepping.
 
-Passive selector with both sources ramping (open)
--------------------------------------------------
+Passive selector with both sources ramping
+------------------------------------------
 
 With VCAL and VSTORE ramping together at ss and -40 C, the difference of the two sources (0.7 V)
 stays inside the selector pair's dead band. VMAX stopped at 1.47 V while VCAL was 2.30 V and
@@ -65,5 +65,74 @@ VSTORE 1.99 V, so both switch PMOS conducted from VCAL into VS and on into the s
 the slow race stopped at 465 ns with "timestep too small ... trouble with node vcal". With VMAX
 held by a bench source in a copy of the deck the run still stopped on the same node at 527 ns,
 while the sampler and both shifters alone, at the same corner with VS pulled down in 14 mV steps,
-ran clean. The device behind the stop is not found yet. The active selector of the plan is the
-fix for the first part, and the slow rows stay pending until then.
+ran clean. The device behind the stop is not found yet (see the time step note below). The active
+selector below fixes the first part, and the slow rows stay pending until the core benches use it.
+
+Switch gates held by a subthreshold maximum
+-------------------------------------------
+
+A first hold-off let the shifter release OUTB without VDD12 and held each switch gate at the
+higher of its source and VMAX with two small PMOS, one gated by VMAX and one by the source. Once
+VMAX caught up with a ramping source both devices turned off together, and the gate was left at
+2.58 V while the source and VMAX sat at 3.0 V. The switch then charged VS to 2.3 V. No passive
+pair of devices can both finish that pull-up and block VMAX from the lower source. The shifter now
+drives both outputs low without VDD12, and tav_sampler reads that pair as a hold and ties each
+PMOS gate to its own source through two PMOS gated by the two shifter outputs. A switch whose gate
+sits at its own source cannot pass current from one source to the other.
+
+Switch gates below 0.5 V
+------------------------
+
+With the gate tied to its source through PMOS only, a source ramping over 10 us still drove 30 to
+50 nA through its switch while it was between 0.3 and 0.5 V, where nothing pulls the gate up
+strongly and the lagging well lowers the threshold. A 100 fF cap_cmim from each source to its gate
+node now carries the gate along the ramp, and the switch stays under 1 nA at typical.
+
+Hold-off latch drains VMAX
+--------------------------
+
+The hold-off latch in tav_lshift crossed mid-rail slowly while VDD12 ramped over 2 us, and the
+short inverter and NAND on HOLDB drew enough crowbar current from the three shifters to pull VMAX
+down by 0.35 V. With the switch gates back on the lagging VMAX the storage switch passed 11 nA.
+The HOLDB inverter and the HOLDB devices of the NAND are now long.
+
+Time step too small at sharp edges
+----------------------------------
+
+Runs stopped with "timestep too small ... trouble with node vstore" (or vcal, droop_vstore) at
+typical, where the three hold-off latches clear as VDD12 ramps over 2 us, and at slow, where SELECT
+rises for the third sampling of the droop copy. The stop moved or vanished with the print step
+and with unrelated changes, so it is numerical. The startup bench ramps VDD12 over 100 ns and
+limits the time step of the droop copy to 5 ns. The device behind it is not found.
+
+Switch toggles sag VMAX
+-----------------------
+
+The 150 fF gate caps added about 0.4 pC to each toggle, which VMAX gave up at the end of every
+sampling. With 1 um parallel PMOS VMAX was still 56 mV low 50 ns later at typical. The caps are
+now 100 fF and the parallel PMOS 2 um wide, which leaves 41 mV.
+
+Wells lag a joint ramp when fast
+--------------------------------
+
+With both sources ramping together, the pair sees almost no difference between them and VMAX
+lagged the higher source by 0.34 V. At the fast corner the forward-biased wells dropped the switch
+threshold enough to pass 75 nA. Two wide PMOS with gate and drain on VMAX, one from each source,
+now follow such a ramp. They cannot conduct from VMAX into a lower source.
+
+Dead band at the slow corner (open)
+-----------------------------------
+
+At ss and -40 C the sources' 0.5 V difference (VSTORE 3.0 V, VCAL 2.5 V) is 0.3 V short of the
+PMOS threshold, so nothing but junction leakage moves VMAX once a ramp ends. VMAX stays 154 mV
+short of VSTORE 13 us after the ramp when VCAL came first, and VDD12 arriving and leaving takes
+another 0.45 pC that is not returned (112 mV). The switches stay off because their gates no longer
+depend on VMAX, but startup_vmax is missed at slow. A strobe that needs only VMAX, renewing the
+comparison while VDD12 is absent, is the remaining fix.
+
+Comparison of equal sources
+---------------------------
+
+With VSTORE and VCAL both at 2.5 V the symmetric latch hung at mid-rail for 17 ns after SELECT
+rose, with both parallel PMOS half on. The VCAL side of the latch is now 10 percent wider, so a
+tie resolves to VCAL at once. Mismatch still decides any difference above a few millivolts.
