@@ -19,8 +19,8 @@
 .param read7={read6 + 90*step + move + settle}
 .csparam stop={read7 + 90*step}
 
-* raise VCAL once VMAX has followed the storage node
-VCAL vcal_src 0 pwl 0 0 60n 0 70n {vcal}
+* raise VCAL with the storage node
+VCAL vcal_src 0 pwl 0 0 10n {vcal}
 
 * step the storage node down after each reading
 VSTORE vstore_src 0 pwl 0 0 10n 3.3
