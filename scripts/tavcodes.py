@@ -11,7 +11,7 @@ import numpy as np
 # Datasheet ratio k_typ
 # This is k_fit of `signoff sim signoff/tavsense.toml discharge --corner tt` on the
 # schematic core. It moves to the extracted typical core once the chains are drawn.
-K_TYP = 0.00769
+K_TYP = 0.00698
 V_CAL = 2.5
 
 # Read delays after the strobe edges
@@ -485,6 +485,7 @@ def discharge(trace):
 
     for name, value in figures.items():
         emit(name, value)
+    emit("k_spread", max(figures.values()) / min(figures.values()) - 1.0)
     emit("lsb_3v3_mv", figures["k_3v3"] * 3.3 * 1e3)
     emit("k_fit", 1.0 - math.exp(slope))
     emit("raw_3v3", conversion["n"])

@@ -233,6 +233,7 @@ def test_discharge_stepped():
     expected = {"k_3v3": 0.0072, "k_3v0": 0.0068, "k_2v5": 0.0065, "k_2v0": 0.0062, "k_1v6": 0.0060}
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=1e-4), name
+    assert result["k_spread"] == pytest.approx(0.0072 / 0.0060 - 1, rel=1e-4)
     assert result["lsb_3v3_mv"] == pytest.approx(0.0072 * 3300, rel=1e-4)
     assert result["k_fit"] == pytest.approx(1 - math.exp(slope), rel=1e-4)
     assert result["raw_3v3"] == len(levels) - 1
@@ -243,6 +244,7 @@ def test_discharge_flat():
     assert result.code == 0, result.stderr
     for name in ("k_3v3", "k_3v0", "k_2v5", "k_2v0", "k_1v6", "k_fit"):
         assert result[name] == pytest.approx(K_CASE, rel=1e-4), name
+    assert abs(result["k_spread"]) < 1e-6
 
 
 def test_discharge_1v6_from_wider_band():
