@@ -40,13 +40,4 @@ XM22 HOLDB HOLD VMAX VMAX sg13_hv_pmos w=0.3u l=4u  $ long, HOLD crosses mid-rai
 XM23 HOLDB HOLD VSS VSS sg13_hv_nmos w=0.3u l=4u
 XC1 VMAX HOLD cap_cmim w=4u l=4u  $ HOLD follows a rising VMAX at once
 
-* wiring
-XCP1 INB VSS cparasitic c=1f
-XCP2 X VSS cparasitic c=1f
-XCP3 XB VSS cparasitic c=1f
-XCP4 OUT VSS cparasitic c=3f
-XCP5 OUTB VSS cparasitic c=3f
-XCP6 HOLD VSS cparasitic c=1f
-XCP7 HOLDB VSS cparasitic c=1f
-XCP8 XBP VSS cparasitic c=1f
 .ends
