@@ -45,13 +45,6 @@ XSM16 s_ps s_m VS VS sg13_hv_pmos w=0.3u l=0.4u
 XSM17 SENSE s_a s_ps VS sg13_hv_pmos w=0.3u l=0.4u
 XSM18 SENSE s_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 
-* wire loads
-XSCW1 s_a VSS cparasitic c=0.5f
-XSCW2 s_b VSS cparasitic c=0.5f
-XSCW3 s_m VSS cparasitic c=0.5f
-XSCW4 SENSE VSS cparasitic c=1f
-XSCW5 s_inb VSS cparasitic c=0.5f
-
 * reference chain on VDDA
 * delay the edge
 XRM1 r_n1 CLK VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u  $ long channels set the delay at small area
@@ -66,11 +59,4 @@ XRM9 r_n5 r_n4 VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u
 XRM10 r_n5 r_n4 VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 XRM11 REF r_n5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XRM12 REF r_n5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* wire loads
-XRCW1 r_n1 VSS cparasitic c=0.5f
-XRCW2 r_n2 VSS cparasitic c=0.5f
-XRCW3 r_n3 VSS cparasitic c=0.5f
-XRCW4 r_n4 VSS cparasitic c=0.5f
-XRCW5 r_n5 VSS cparasitic c=0.5f
-XRCW6 REF VSS cparasitic c=1f
 .ends

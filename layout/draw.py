@@ -20,6 +20,8 @@ NWELL = (31, 0)
 SUBSTRATE = (40, 0)
 THICKGATEOX = (44, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -36,12 +38,13 @@ TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 
 # routing grid
-PITCH = 0.5          # least distance between two vertical wires of one layer
+PITCH = 0.75         # between two risers of one layer
 WIRE = 0.24          # Metal2, Metal3 and Metal4 wire width
+TRACK_PITCH = 1.0   # wide, because neighbouring risers and tracks couple strongly at the least space
 VIA = 0.19
 CUT = 0.16
-TRACK_START = 1.0    # first channel track above the tops of the NMOS actives
-GAP_SAME = 0.25      # Activ space between neighbours of one kind
+TRACK_START = 1.3    # first channel track above the tops of the NMOS actives
+GAP_SAME = PITCH - 0.3
 GAP_TAP = 0.8
 GAP_OXIDE = 1.0
 GAP_WELL = 3.4       # NWell islands of different nets lie 1.8 um apart, each 0.62 beyond its Activ
@@ -136,16 +139,37 @@ class Column:
         self.well = well
         if device:
             length = device.length
-            self.span = snap(max(2 * PITCH, length + 0.46))
+            self.span = snap(2 * max(PITCH, length / 2 + 0.23))
             self.width = self.span + 0.3
         else:
             self.span = 0.0
             self.width = 0.3
         self.x = 0.0
         self.mirrored = False
+        self.stage = 0
+        self.rail = None
+        self.rail_y = 0.0
+        self.tap_riser = True
 
     def kind(self):
         return (self.tap is not None, self.thick, self.well)
+
+
+def contact_rows(w):
+    """Bottoms of the contacts of one source or drain column, the active edge at 0."""
+    if w < 0.3:
+        return [-w / 2 - 0.08]
+    count = max(1, int((w - 0.14 + 0.2) / 0.36 + 1e-6))
+    offset = snap((w - 0.14 - (count * CUT + (count - 1) * 0.2)) / 2)
+    return [-w + 0.07 + offset + k * 0.36 for k in range(count)]
+
+
+def via_height(w):
+    return -0.15 if w >= 0.3 else -w / 2
+
+
+GATE_Y = 0.48
+TAP_Y = -0.15
 
 
 def draw_mos(canvas, column, flip, base):
@@ -157,6 +181,10 @@ def draw_mos(canvas, column, flip, base):
     xd = xs + column.span
     xc = (xs + xd) / 2
 
+    # contacts sit close to the gate, and Metal1 stubs carry them out to the risers
+    reach = length / 2 + 0.23
+    contacts = (xc - reach, xc + reach)
+
     def y(local):
         return base - local if flip else base + local
 
@@ -164,40 +192,40 @@ def draw_mos(canvas, column, flip, base):
         canvas.box(layer, x0, y(y0), x1, y(y1))
 
     # active with contact columns
+    bottoms = contact_rows(w)
     if w >= 0.3:
-        box(ACTIV, xs - 0.15, -w, xd + 0.15, 0)
-        count = max(1, int((w - 0.14 + 0.2) / 0.36 + 1e-6))
-        offset = snap((w - 0.14 - (count * CUT + (count - 1) * 0.2)) / 2)
-        bottoms = [-w + 0.07 + offset + k * 0.36 for k in range(count)]
+        box(ACTIV, contacts[0] - 0.15, -w, contacts[1] + 0.15, 0)
     else:
-        box(ACTIV, xs, -w, xd, 0)
-        for x in (xs, xd):
+        box(ACTIV, contacts[0], -w, contacts[1], 0)
+        for x in contacts:
             box(ACTIV, x - 0.15, -w / 2 - 0.15, x + 0.15, -w / 2 + 0.15)
-        bottoms = [-w / 2 - 0.08]
-    via_y = bottoms[-1] + CUT / 2
-    for x in (xs, xd):
-        for bottom in bottoms:
-            box(CONT, x - 0.08, bottom, x + 0.08, bottom + CUT)
-        low = min(bottoms[0] - 0.05, via_y - 0.2)
-        high = max(bottoms[-1] + CUT + 0.05, via_y + 0.2)
-        box(METAL1, x - 0.13, low, x + 0.13, high)
-
-    # gate with its contact head on the channel side
-    box(GATPOLY, xc - length / 2, -w - 0.18, xc + length / 2, 0.11)
-    head = max(0.3, length)
-    box(GATPOLY, xc - head / 2, 0.11, xc + head / 2, 0.41)
-    box(CONT, xc - 0.08, 0.18, xc + 0.08, 0.34)
-    box(METAL1, xc - 0.13, 0.08, xc + 0.13, 0.48)
-    gate_y = 0.26
-
-    # implant and wells
-    if device.is_pmos:
-        box(PSD, xs - 0.33, -w - 0.4, xd + 0.33, 0.4)
-
+    via_y = via_height(w)
     drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
     if column.mirrored:
         drain, source = source, drain
-    return [Terminal(source, xs, y(via_y)), Terminal(gate, xc, y(gate_y)), Terminal(drain, xd, y(via_y))]
+    for x, riser, net in zip(contacts, (xs, xd), (source, drain)):
+        for bottom in bottoms:
+            box(CONT, x - 0.08, bottom, x + 0.08, bottom + CUT)
+        box(METAL1, x - 0.13, bottoms[0] - 0.05, x + 0.13, bottoms[-1] + CUT + 0.05)
+        if net == column.rail:
+            box(METAL1, x - 0.13, column.rail_y, x + 0.13, bottoms[0])
+            continue
+        box(METAL1, min(x, riser) - 0.13, via_y - 0.18, max(x, riser) + 0.13, via_y + 0.18)
+        box(METAL1, riser - 0.13, via_y - 0.18, riser + 0.13, via_y + 0.18)
+
+    # gate with its contact head on the channel side
+    box(GATPOLY, xc - length / 2, -w - 0.18, xc + length / 2, 0.33)
+    head = max(0.3, length)
+    box(GATPOLY, xc - head / 2, 0.33, xc + head / 2, 0.63)
+    box(CONT, xc - 0.08, 0.40, xc + 0.08, 0.56)
+    box(METAL1, xc - 0.13, 0.30, xc + 0.13, 0.70)
+
+    # a dummy's gate goes to its source and so to the rail
+    if is_dummy(column):
+        box(METAL1, contacts[0] - 0.13, 0.30, xc + 0.13, 0.70)
+        box(METAL1, contacts[0] - 0.13, bottoms[-1], contacts[0] + 0.13, 0.70)
+
+    return [Terminal(net, x, base - local if flip else base + local) for net, x, local in terminal_sites(column)]
 
 
 def draw_tap(canvas, column, flip, base, net):
@@ -209,11 +237,51 @@ def draw_tap(canvas, column, flip, base, net):
     canvas.box(ACTIV, x - 0.15, y(-0.7), x + 0.15, y(0))
     for bottom in (-0.63, -0.23):
         canvas.box(CONT, x - 0.08, y(bottom), x + 0.08, y(bottom + CUT))
-    canvas.box(METAL1, x - 0.13, y(-0.68), x + 0.13, y(0.0))
-    if not flip:
+    canvas.box(METAL1, x - 0.13, y(min(-0.68, column.rail_y)), x + 0.13, y(0.0))
+    if column.well is None:
         canvas.box(PSD, x - 0.25, y(-0.8), x + 0.25, y(0.1))
         canvas.box(SUBSTRATE, x - 0.15, y(-0.7), x + 0.15, y(0))
-    return [Terminal(net, x, y(-0.15))]
+    return [Terminal(net, x, y(-0.15))] if column.tap_riser else []
+
+
+def gap_between(previous, column):
+    if previous.well != column.well:
+        return GAP_WELL
+    if previous.tap is not None or column.tap is not None:
+        return GAP_TAP
+    if previous.thick != column.thick:
+        return GAP_OXIDE
+    return GAP_SAME
+
+
+def place_rows(rows):
+    """Place rows side by side, each stage of every row starting at one common x."""
+    stages = sorted({c.stage for row in rows for c in row})
+    ends = [0.0] * len(rows)
+    last = [None] * len(rows)
+    for stage in stages:
+        starts = []
+        for k, row in enumerate(rows):
+            members = [c for c in row if c.stage == stage]
+            if members and last[k] is not None:
+                starts.append(ends[k] + gap_between(last[k], members[0]))
+            elif members:
+                starts.append(0.0)
+        common = max(starts)
+        for k, row in enumerate(rows):
+            x = common
+
+            # the two PMOS rows share Metal4, so their columns never stand above one another
+            if k == 2 and any(c.stage == stage for c in rows[1]) and any(c.stage == stage for c in row):
+                x = max(x, ends[1] + PITCH)
+            for column in [c for c in row if c.stage == stage]:
+                if last[k] is not None and x > common:
+                    x += gap_between(last[k], column)
+                column.x = snap(x)
+                x += column.width
+                last[k] = column
+                ends[k] = x
+    return max(ends)
 
 
 def place(columns):
@@ -249,20 +317,37 @@ def runs(columns, key):
         yield group
 
 
-def with_taps(devices, net, well_of, tap_every=12.0):
-    """Put a tap at the start of every well run and every tap_every um of it."""
+TAP = "tap"
+
+
+def with_taps(devices, net, well_of, tap_every=12.0, stage_of=lambda name: 0):
+    """Put a tap at both ends of every well run, at each TAP mark and every tap_every um."""
+    marks = []
+    for device in devices:
+        if device == TAP:
+            marks.append(len([d for d in devices[:devices.index(device)] if d != TAP]) - 1)
+    devices = [d for d in devices if d != TAP]
     columns = []
+
+    def tap(column):
+        columns.append(Column(tap=net(column), thick=False, well=column.well))
+        columns[-1].stage = column.stage
+
     for group in runs([Column(device, well=well_of(device)) for device in devices], lambda c: c.well):
-        tap_well = group[0].well
-        columns.append(Column(tap=net(group[0]), thick=group[0].thick, well=tap_well))
+        for column in group:
+            column.stage = stage_of(column.device.name)
+        tap(group[0])
         length = 0.0
         for column in group:
-            if length > tap_every:
-                columns.append(Column(tap=net(column), thick=column.thick, well=tap_well))
+            if tap_every and length > tap_every:
+                tap(column)
                 length = 0.0
             columns.append(column)
             length += column.width + GAP_SAME
-        columns.append(Column(tap=net(group[-1]), thick=group[-1].thick, well=tap_well))
+            if devices.index(column.device) in marks:
+                tap(column)
+                length = 0.0
+        tap(group[-1])
     return columns
 
 
@@ -272,6 +357,7 @@ class Layout:
         self.canvas = Canvas(name)
         self.terminals = []
         self.upper = []
+        self.rails = []
 
     def draw_row(self, columns, flip, base):
         terminals = []
@@ -291,15 +377,33 @@ class Layout:
             depth = max(c.device.width for c in devices)
             x0 = min(c.x for c in devices) - 0.34
             x1 = max(c.x + c.width for c in devices) + 0.34
-            self.canvas.box(THICKGATEOX, x0, self.row_y(-depth - 0.55, flip, base), x1, self.row_y(0.78, flip, base))
+            self.canvas.box(THICKGATEOX, x0, self.row_y(-depth - 0.55, flip, base), x1, self.row_y(1.0, flip, base))
 
-        # NWell over each well run of the PMOS row
-        if flip:
-            for group in runs(columns, lambda c: c.well):
-                depth = max([c.device.width for c in group if c.device] + [0.7])
-                x0 = group[0].x - 0.62
-                x1 = group[-1].x + group[-1].width + 0.62
-                self.canvas.box(NWELL, x0, base - 0.62 - 0.45, x1, base + depth + 0.62)
+        # p+ implant over each run of PMOS between taps
+        for group in runs(columns, lambda c: (c.well, c.device is None)):
+            if group[0].well is None or group[0].device is None:
+                continue
+            depth = max(c.device.width for c in group)
+            x0 = group[0].x + 0.15 - PITCH / 2 - 0.02
+            x1 = group[-1].x + 0.15 + group[-1].span + PITCH / 2 + 0.02
+            self.canvas.box(PSD, x0, self.row_y(-depth - 0.4, flip, base), x1, self.row_y(0.4, flip, base))
+
+        # supply rail along the far side of each well run
+        for group in runs(columns, lambda c: c.well):
+            rail_y = group[0].rail_y
+            x0 = group[0].x - 0.3
+            x1 = group[-1].x + group[-1].width + 0.3
+            self.canvas.box(METAL1, x0, self.row_y(rail_y - 0.2, flip, base), x1, self.row_y(rail_y + 0.2, flip, base))
+            self.rails.append((group[0].rail, x0, self.row_y(rail_y, flip, base)))
+
+        # NWell over each well run of a PMOS row
+        for group in runs(columns, lambda c: c.well):
+            if group[0].well is None:
+                continue
+            depth = max([c.device.width for c in group if c.device] + [0.7])
+            x0 = group[0].x - 0.62
+            x1 = group[-1].x + group[-1].width + 0.62
+            self.canvas.box(NWELL, x0, self.row_y(1.1, flip, base), x1, self.row_y(-depth - 0.62, flip, base))
         return terminals
 
     @staticmethod
@@ -315,7 +419,9 @@ class Layout:
         for terminal in lower:
             track = tracks[terminal.net]
             canvas.square(VIA1, terminal.x, terminal.y, VIA)
-            canvas.box(METAL2, terminal.x - WIRE / 2, terminal.y - 0.145, terminal.x + WIRE / 2, track + 0.145)
+            low, high = sorted((terminal.y, track))
+            low = min(low, high - 0.31)
+            canvas.box(METAL2, terminal.x - WIRE / 2, low - 0.145, terminal.x + WIRE / 2, high + 0.145)
             canvas.square(VIA2, terminal.x, track, VIA)
 
         # upper row: a via stack and a Metal4 drop to the track
@@ -327,8 +433,16 @@ class Layout:
                     canvas.box(layer, terminal.x - 0.13, terminal.y - 0.3, terminal.x + 0.13, terminal.y + 0.3)
                 canvas.square(VIA2, terminal.x, terminal.y, VIA)
                 canvas.square(VIA3, terminal.x, terminal.y, VIA)
-            canvas.box(METAL4, terminal.x - WIRE / 2, track - 0.145, terminal.x + WIRE / 2, terminal.y + 0.145)
+            low, high = sorted((terminal.y, track))
+            low = min(low, high - 0.31)
+            canvas.box(METAL4, terminal.x - WIRE / 2, low - 0.145, terminal.x + WIRE / 2, high + 0.145)
             canvas.square(VIA3, terminal.x, track, VIA)
+
+        # port labels on rails of nets that have no track
+        for net, x, y in self.rails:
+            if net in ports and net not in tracks:
+                canvas.box(METAL1_PIN, x, y - 0.2, x + 0.4, y + 0.2)
+                canvas.label(METAL1_TEXT, net, x + 0.2, y)
 
         # tracks, with port labels at their left ends
         for net, track in tracks.items():
@@ -373,8 +487,52 @@ def assign_tracks(points, upper_points, weights):
             total += (above - below) * weights.get(net, 1.0)
         return total
     members.sort(key=pull)
-    tracks = {net: TRACK_START + k * PITCH for k, nets in enumerate(members) for net in nets}
+    tracks = {net: TRACK_START + k * TRACK_PITCH for k, nets in enumerate(members) for net in nets}
     return tracks, len(members)
+
+
+def terminal_points(column, flip, base):
+    """Nets, x and y of the vias that a column's risers start from."""
+    return [(net, x, base - y if flip else base + y) for net, x, y in terminal_sites(column)]
+
+
+def assign_slots(points, lower_nets, base, weight, floor=None):
+    """Give each net a track height near its vias, nets sharing a height where their spans leave room.
+
+    Nets that reach the NMOS row stay below the via stacks of the PMOS row, because their Metal2
+    risers would meet the Metal2 pads there.
+    """
+    spans = net_spans([(net, x) for net, x, y in points])
+    heights = {}
+    for net, x, y in points:
+        heights.setdefault(net, []).append(y)
+    below = [base - 1.2 - k * TRACK_PITCH for k in range(60)]
+    if floor is not None:
+        below = [y for y in below if y >= floor + 1.5]
+    above = [base + 0.8 + k * TRACK_PITCH for k in range(60)]
+    taken = {}
+    tracks = {}
+    order = sorted(spans, key=lambda net: (-weight(net) * len(heights[net]), net))
+    for net in order:
+        low, high = spans[net]
+        high = max(high, low + 0.5)
+        best = None
+        for y in below + ([] if net in lower_nets else above):
+            key = round(y, 3)
+            if any(low - h < 0.6 and l - high < 0.6 for l, h in taken.get(key, [])):
+                continue
+            cost = sum(abs(y - h) for h in heights[net]) * weight(net)
+            for side in (round(y - TRACK_PITCH, 3), round(y + TRACK_PITCH, 3)):
+                for l, h in taken.get(side, []):
+                    cost += 0.8 * weight(net) * max(0.0, min(h, high) - max(l, low))
+            if best is None or cost < best[0]:
+                best = (cost, y)
+        if best is None:
+            return None, None
+        tracks[net] = best[1]
+        taken.setdefault(round(best[1], 3), []).append((low, high))
+    total = sum(abs(tracks[net] - y) * weight(net) for net, x, y in points)
+    return tracks, total
 
 
 def draw_mim(canvas, x, y, width, length):
@@ -410,15 +568,28 @@ def draw_mim(canvas, x, y, width, length):
 
 # cells
 
-def terminal_xs(column):
+def terminal_sites(column):
+    """Riser sites of a column as (net, x, local y); sources and drains on the rail have none."""
     if column.device is None:
-        return [(column.tap, column.x + 0.15)]
+        return [(column.tap, column.x + 0.15, TAP_Y)] if column.tap_riser else []
     drain, gate, source = column.device.nets[:3]
     if column.mirrored:
         drain, source = source, drain
     xs = column.x + 0.15
     xd = xs + column.span
-    return [(source, xs), (gate, (xs + xd) / 2), (drain, xd)]
+    via_y = via_height(column.device.width)
+    sites = [(source, xs, via_y), (gate, (xs + xd) / 2, GATE_Y), (drain, xd, via_y)]
+    if is_dummy(column):
+        return []
+    return [site for k, site in enumerate(sites) if k == 1 or site[0] != column.rail]
+
+
+def is_dummy(column):
+    return column.device is not None and set(column.device.nets) == {column.rail}
+
+
+def terminal_xs(column):
+    return [(net, x) for net, x, y in terminal_sites(column)]
 
 
 def mim_xs(x, mim):
@@ -428,17 +599,23 @@ def mim_xs(x, mim):
 class Plan:
     """Rows of device groups; groups keep their order, devices inside a free group move."""
 
-    def __init__(self, name, lower_groups, upper_groups, mims=(), free=True, turn=False, weights=None, seed=1):
+    def __init__(self, name, lower_groups, upper_groups, mims=(), free=True, turn=False, weights=None,
+                 tap_every=12.0, links=(), by_name=None, bottom_groups=(), seed=1):
         self.name = name
+        self.bottom_groups = list(bottom_groups)
+        self.links = links
+        self.tap_every = tap_every
         self.weights = weights or {}
         self.turn = turn
         self.mirrored = set()
         self.ports, devices = read_cell(name)
-        self.by_name = {device.name: device for device in devices}
-        self.lower_groups = [list(group) for group in lower_groups]
-        self.upper_groups = [list(group) for group in upper_groups]
+        self.by_name = by_name or {device.name: device for device in devices}
+        self.lower_groups = lower_groups
+        self.upper_groups = upper_groups
         self.mims = [self.by_name[n] for n in mims]
-        listed = {n for group in self.lower_groups + self.upper_groups for n in group} | set(mims)
+        self.follow()
+        listed = {n for group in self.lower_groups + self.upper_groups + self.bottom_groups for n in group if n != TAP}
+        listed |= set(mims)
         missing = set(self.by_name) - listed
         if missing:
             sys.exit(f"draw: {name} leaves out {sorted(missing)}")
@@ -446,23 +623,48 @@ class Plan:
             self.improve(seed)
 
     def columns(self):
-        lower = with_taps([self.by_name[n] for g in self.lower_groups for n in g], lambda c: "VSS", lambda d: None)
-        upper = with_taps([self.by_name[n] for g in self.upper_groups for n in g], lambda c: c.well, lambda d: d.nets[3])
-        lower_end = place(lower)
-        upper_end = place(upper)
-        for column in lower + upper:
+        def devices(groups):
+            return [TAP if n == TAP else self.by_name[n] for g in groups for n in g]
+        rows = (self.lower_groups, self.upper_groups, self.bottom_groups)
+        stage = {n: k for groups in rows for k, g in enumerate(groups) for n in g}
+        lower = with_taps(devices(self.lower_groups), lambda c: "VSS", lambda d: None, self.tap_every, stage.get)
+        upper = with_taps(devices(self.upper_groups), lambda c: c.well, lambda d: d.nets[3], self.tap_every,
+                          stage.get)
+        bottom = with_taps(devices(self.bottom_groups), lambda c: c.well, lambda d: d.nets[3], self.tap_every,
+                           stage.get)
+        right = place_rows([lower, upper, bottom])
+        for column in lower + upper + bottom:
             column.mirrored = column.device is not None and column.device.name in self.mirrored
-
-        # centre the shorter row on the longer
-        shift = abs(lower_end - upper_end) / 2
-        for column in lower if lower_end < upper_end else upper:
-            column.x = snap(column.x + shift)
-        right = max(lower_end, upper_end)
+        self.bottom = bottom
+        self.set_rails([lower, upper, bottom])
         return lower, upper, right
 
-    def points(self, upper_only=False):
+    def set_rails(self, rows):
+        """Tie sources and drains on a row's supply to a Metal1 rail; join rails through taps only if needed."""
+        runs_of = {}
+        for row in rows:
+            depth = max([c.device.width for c in row if c.device] + [0.7])
+            for group in runs(row, lambda c: c.well):
+                net = "VSS" if group[0].well is None else group[0].well
+                for column in group:
+                    column.rail = net
+                    column.rail_y = -depth - 0.45
+                    column.tap_riser = False
+                runs_of.setdefault(net, []).append(group)
+        others = {net for row in rows for c in row for net, x in terminal_xs(c)}
+        others |= {net for mim in self.mims for net in mim.nets[:2]}
+        sites = [x for row in rows for c in row for net, x in terminal_xs(c)]
+        for net, groups in runs_of.items():
+            if net in others or len(groups) > 1:
+                xs = [x for row in rows for c in row for n, x in terminal_xs(c) if n == net] or sites
+                centre = sum(xs) / len(xs)
+                for group in groups:
+                    taps = [c for c in group if c.device is None]
+                    min(taps, key=lambda c: abs(c.x - centre)).tap_riser = True
+
+    def points(self):
         lower, upper, right = self.columns()
-        points = [p for c in (upper if upper_only else lower + upper) for p in terminal_xs(c)]
+        points = [p for c in lower + upper + self.bottom for p in terminal_xs(c)]
         x = right + 1.5
         for mim in self.mims:
             points += mim_xs(x, mim)
@@ -479,8 +681,10 @@ class Plan:
     def improve(self, seed, steps=6000):
         """Shorten the channel wires by swapping devices inside their groups (annealing)."""
         generator = random.Random(seed)
-        groups = [g for g in self.lower_groups + self.upper_groups if len(g) > 1]
-        names = [n for g in self.lower_groups + self.upper_groups for n in g]
+        linked = {id(target) for source, target, mapping in self.links}
+        every = self.lower_groups + self.upper_groups + self.bottom_groups
+        groups = [g for g in every if len(g) > 1 and id(g) not in linked]
+        names = [n for g in every for n in g if n != TAP]
         if not groups and not self.turn:
             return
         cost = self.cost()
@@ -494,6 +698,7 @@ class Plan:
                 group = generator.choice(groups)
                 i, j = generator.sample(range(len(group)), 2)
                 group[i], group[j] = group[j], group[i]
+            self.follow()
             trial = self.cost()
             if trial <= cost or generator.random() < math.exp((cost - trial) / temperature):
                 cost = trial
@@ -501,17 +706,46 @@ class Plan:
                 self.mirrored ^= {name}
             else:
                 group[i], group[j] = group[j], group[i]
+            self.follow()
             temperature = max(0.02, temperature * 0.999)
         print(f"draw: {self.name} channel wire {cost:.0f} um after placement")
+
+    def follow(self):
+        """Keep each linked group the mirror image of its source."""
+        for source, target, mapping in self.links:
+            target[:] = [mapping[n] for n in reversed(source)]
 
     def draw(self):
         layout = Layout(self.name)
         lower, upper, right = self.columns()
-        tracks, count = assign_tracks(self.points(), self.points(upper_only=True),
-                                      {net: self.weight(net) for net, x in self.points()})
-        base = TRACK_START + (count - 1) * PITCH + 1.2
+
+        # the bottom PMOS row hangs below the NMOS row, its gates facing up
+        bottom = self.bottom
+        depth = max([c.device.width for c in lower if c.device] + [0.7])
+        floor = -depth - 2.5 if bottom else None
+
+        # pick the row spacing that gives the shortest risers
+        best = None
+        for k in range(30):
+            base = 2.9 + k * TRACK_PITCH
+            points = [p for c in lower for p in terminal_points(c, False, 0.0)]
+            lower_nets = {net for net, x, y in points}
+            points += [p for c in bottom for p in terminal_points(c, False, floor)]
+            lower_nets |= {net for c in bottom for net, x in terminal_xs(c)}
+            points += [p for c in upper for p in terminal_points(c, True, base)]
+            x = right + 1.5
+            for mim in self.mims:
+                (plus, plus_x), (minus, minus_x) = mim_xs(x, mim)
+                points += [(plus, plus_x, base + 0.6 + mim.length / 2 - 1.3), (minus, minus_x, base + 0.3)]
+                x += mim.width + 4.0
+            tracks, total = assign_slots(points, lower_nets, base, self.weight, floor)
+            if tracks is not None and (best is None or total < best[0]):
+                best = (total, base, tracks)
+        total, base, tracks = best
         lower_terminals = layout.draw_row(lower, flip=False, base=0.0)
         upper_terminals = layout.draw_row(upper, flip=True, base=base)
+        if bottom:
+            upper_terminals += layout.draw_row(bottom, flip=False, base=floor)
 
         # MIM capacitors beside the PMOS row
         x = right + 1.5
@@ -539,6 +773,94 @@ def lshift():
                 weights={"X": 4.0, "XB": 4.0}).draw()
 
 
+def mutex():
+    ports, devices = read_cell("tav_mutex")
+
+    # sense side, left of the axis; the reference side mirrors it
+    pairs = {"XM1": "XM3", "XM2": "XM4", "XM7": "XM11", "XM8": "XM12", "XM9": "XM13", "XM10": "XM14",
+             "XM15": "XM19", "XM16": "XM20", "XM17": "XM21", "XM18": "XM22", "XM23": "XM25", "XM24": "XM26"}
+    by_name = {d.name: d for d in devices}
+    sense_lower = [n for n in pairs if not by_name[n].is_pmos]
+    sense_upper = [n for n in pairs if by_name[n].is_pmos]
+    paired = set(pairs) | set(pairs.values())
+
+    # done, capture and the CONV inverter share the rest
+    shared_lower = [d.name for d in devices if d.is_mos and not d.is_pmos and d.name not in paired]
+    shared_upper = [d.name for d in devices if d.is_mos and d.is_pmos and d.name not in paired]
+
+    best = None
+    for centre in (False, True):
+        lower = [list(sense_lower), [], list(shared_lower)]
+        upper = [list(sense_upper), [], list(shared_upper)]
+        if centre:
+            lower = [lower[0], lower[2], lower[1]]
+            upper = [upper[0], upper[2], upper[1]]
+        else:
+            lower = [lower[2], [TAP], lower[0], lower[1]]
+            upper = [upper[2], [TAP], upper[0], upper[1]]
+        mirror_lower = [g for g in lower if g and g[0] in sense_lower][0]
+        mirror_upper = [g for g in upper if g and g[0] in sense_upper][0]
+        target_lower = [g for g in lower if not g][0]
+        target_upper = [g for g in upper if not g][0]
+        links = [(mirror_lower, target_lower, pairs), (mirror_upper, target_upper, pairs)]
+        plan = Plan("tav_mutex", lower, upper, tap_every=None if not centre else 12.0, links=links)
+        if best is None or plan.cost() < best.cost():
+            best = plan
+    return best.draw()
+
+
+STAGES_A_BLOCK = 1
+
+
+def chains():
+    ports, devices = read_cell("tav_chains")
+    by_name = {d.name: d for d in devices}
+
+    # sensed stages by the node each one drives
+    sensed = [["XSM1", "XSM2"], ["XSM3", "XSM4", "XSM5", "XSM6"], ["XSM7", "XSM8", "XSM9"],
+              ["XSM10", "XSM11", "XSM12", "XSM13", "XSM14", "XSM15"], ["XSM16", "XSM17", "XSM18"]]
+    sensed = [[n for n in stage if n in by_name] for stage in sensed]
+    listed = {n for stage in sensed for n in stage}
+    sensed[-1] += [d.name for d in devices if d.name.startswith("XS") and d.is_mos and d.name not in listed]
+
+    # reference stages, one inverter each, in the order of the edge
+    reference = []
+    for device in devices:
+        if device.name.startswith("XR") and device.is_mos:
+            if reference and reference[-1][0].nets[0] == device.nets[0]:
+                reference[-1].append(device)
+            else:
+                reference.append([device])
+    reference = [[d.name for d in stage] for stage in reference]
+
+    # interleave, reference first and last
+    stages = []
+    for k in range(max(len(reference), len(sensed))):
+        stages += reference[k:k + 1] + sensed[k:k + 1]
+
+    # NMOS in the middle, PMOS on VS above and PMOS on VDDA below
+    lower = [[n for n in stage if not by_name[n].is_pmos] for stage in stages]
+    upper = [[n for n in stage if by_name[n].is_pmos and by_name[n].nets[3] != "VDDA"] for stage in stages]
+    bottom = [[n for n in stage if by_name[n].is_pmos and by_name[n].nets[3] == "VDDA"] for stage in stages]
+
+    # dummies at both ends, copies of their neighbours with every terminal on the rail
+    for row in (lower, upper, bottom):
+        names = [n for stage in row for n in stage]
+        for end, neighbour in ((0, names[0]), (-1, names[-1])):
+            model = by_name[neighbour]
+            rail = model.nets[3]
+            dummy = Device(f"{model.name}_dummy{end + 2}", [rail] * 4, model.model, model.width, model.length)
+            by_name[dummy.name] = dummy
+            if end == 0:
+                row.insert(0, [dummy.name])
+            else:
+                row.append([dummy.name])
+    mims = [d.name for d in devices if d.model == "cap_cmim"]
+    plan = Plan("tav_chains", lower, upper, mims, bottom_groups=bottom,
+                weights={"SENSE": 2.0, "s_a": 2.0, "s_b": 2.0, "s_m": 2.0}, by_name=by_name)
+    return plan.draw()
+
+
 def write(layout):
     OUT.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -550,7 +872,7 @@ def write(layout):
 
 
 def main():
-    cells = {"tav_lshift": lshift}
+    cells = {"tav_lshift": lshift, "tav_mutex": mutex, "tav_chains": chains}
     chosen = sys.argv[1:] or list(cells)
     for name in chosen:
         write(cells[name]())
