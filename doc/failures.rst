@@ -213,3 +213,59 @@ Comparison of equal sources
 With VSTORE and VCAL both at 2.5 V the symmetric latch hung at mid-rail for 17 ns after SELECT
 rose, with both parallel PMOS half on. The VCAL side of the latch is now 10 percent wider, so a
 tie resolves to VCAL at once. Mismatch still decides any difference above a few millivolts.
+
+Channel wiring of the first layout
+----------------------------------
+
+The first gdstk layout gave every net its own Metal3 track in a channel between the NMOS and PMOS
+rows, with every source, gate and drain brought to it on a riser at 0.5 um pitch. Extraction
+showed 10 to 24 fF on inner nodes, against the 0.5 to 3 fF of wire load that the schematics
+carried. At the slow corner the slowest edge of tav_lshift on a 1.6 V rail went from 2.2 ns
+(schematic) to 6.4 ns and the done delay of tav_mutex from 0.7 ns to 3.4 ns. At typical the step
+charge of tav_chains at 3.3 V went from 137 fC to 300 fC. Two causes dominated: Magic's sidewall coupling between
+wires at the least space (about 0.18 fF/um on Metal2 to Metal4) and risers several microns long.
+The script now ties sources and drains on a supply to a Metal1 rail along the far side of each
+row, places each track near its vias and lets nets share tracks, keeps risers 0.75 um and tracks
+1.0 um apart, and puts the rows close together. The sensed and reference PMOS of tav_chains sit in
+two rows, one on each side of the NMOS, so that their wells do not alternate along the row. The
+figures above became 2.9 ns, 2.0 ns and 212 fC (216 fC at slow). The step charge still misses the
+186 fC that a
+30 mV step on the 6.2 pF capacitor allows, because the interleaved reference stages lengthen every
+sensed track. The sensed chain needs its MIM load resized against the extracted netlist.
+
+WIN capture of tav_mutex at the slow corner (open)
+--------------------------------------------------
+
+With the extracted tav_mutex, the mutex bench at ss, 1.08 V and -40 C grants the sense side
+although REF leads SENSE by 0.5 ns. The sense input swings to the sampled voltage (1.8 V in the
+bench) and the reference input only to VDDA, so the sensed edge gains about 0.5 ns through the
+matched thick-oxide stages and request gates, both requests reach the arbiter together, and the
+layout's wiring removes the little margin that the schematic had. The offset is calibrated out with n_cal as long as it is stable, but
+it moves V_end with VDDA and temperature.
+
+Layout rule slips
+-----------------
+
+The first drafts failed the deck on contact space (contacts 0.34 um apart rounded to 0.175 um),
+on the two contacts of a tap placed 0.11 um apart, on Metal1 notches between a contact strip and
+its riser pad, on the Metal2 area of risers whose track lay level with the via, on the space
+between Metal3 tracks and the via stack pads of wide PMOS, and on pSD gaps between PMOS that the
+stage alignment placed apart. Contacts now sit 0.36 um apart, a tap is 0.7 um tall, pads and stubs
+share one height, risers are at least 0.6 um long, every riser via sits at one height, and pSD
+covers each run of PMOS between taps.
+
+Both PMOS rows on one Metal4 column
+-----------------------------------
+
+The first three-row tav_chains shorted VS to VDDA: a sensed PMOS above and a reference PMOS below
+the NMOS row had risers at the same x, both on Metal4, running past each other to their tracks.
+LVS reported the short. Columns of the two PMOS rows are now never placed above one another.
+
+Race bench stop after the first loss
+------------------------------------
+
+One of the intermediate layouts stopped the race bench at typical with 'timestep too small ...
+trouble with node vcal' at 1.01 us, 0.3 us after the first loss, while the sensed chain was still
+switching at VS = 1.26 V. The trace up to the stop gave V_end 1.494 V, and the present layout runs
+the bench to its end. The stop is the one already seen at the slow corner on the schematic, and
+its device has not been found.

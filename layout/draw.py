@@ -1,5 +1,6 @@
 # tavsense layout
 
+import itertools
 import math
 import pathlib
 import random
@@ -46,7 +47,7 @@ CUT = 0.16
 TRACK_START = 1.3    # first channel track above the tops of the NMOS actives
 GAP_SAME = PITCH - 0.3
 GAP_TAP = 0.8
-GAP_OXIDE = 1.0
+GAP_OXIDE = 0.7
 GAP_WELL = 3.4       # NWell islands of different nets lie 1.8 um apart, each 0.62 beyond its Activ
 
 
@@ -596,12 +597,17 @@ def mim_xs(x, mim):
     return [(mim.nets[0], x + mim.width + 1.6), (mim.nets[1], x + mim.width / 2)]
 
 
+def mim_ys(y, mim):
+    return [y + mim.length / 2 - 1.3, y - 0.3]
+
+
 class Plan:
     """Rows of device groups; groups keep their order, devices inside a free group move."""
 
     def __init__(self, name, lower_groups, upper_groups, mims=(), free=True, turn=False, weights=None,
-                 tap_every=12.0, links=(), by_name=None, bottom_groups=(), seed=1):
+                 tap_every=12.0, links=(), by_name=None, bottom_groups=(), mims_above=False, seed=1):
         self.name = name
+        self.mims_above = mims_above
         self.bottom_groups = list(bottom_groups)
         self.links = links
         self.tap_every = tap_every
@@ -665,11 +671,48 @@ class Plan:
     def points(self):
         lower, upper, right = self.columns()
         points = [p for c in lower + upper + self.bottom for p in terminal_xs(c)]
-        x = right + 1.5
-        for mim in self.mims:
+        for mim, x in zip(self.mims, self.mim_lefts(lower, upper, right)):
             points += mim_xs(x, mim)
-            x += mim.width + 4.0
         return points
+
+    def mim_lefts(self, lower, upper, right):
+        """Left edges of the MIM capacitors: past the row's end, or above it where Metal4 is free."""
+        if not self.mims_above:
+            lefts = []
+            x = right + 1.5
+            for mim in self.mims:
+                lefts.append(x)
+                x += mim.width + 4.0
+            return lefts
+
+        # the drops of a MIM above the row come down where neither PMOS row has a riser
+        busy = [x for c in upper + self.bottom for net, x in terminal_xs(c)]
+        lefts = []
+        for mim in self.mims:
+            own = [x for c in lower + upper + self.bottom for net, x in terminal_xs(c) if net in mim.nets[:2]]
+            centre = sum(own) / len(own) if own else right / 2
+            best = None
+            for step in range(int((right + mim.width) / 0.05)):
+                x = snap(step * 0.05 - mim.width)
+                drops = [dx for net, dx in mim_xs(x, mim)]
+                if any(abs(dx - b) < PITCH for dx in drops for b in busy):
+                    continue
+                if any(abs(x - other) < mim.width + 4.0 for other in lefts):
+                    continue
+                score = abs(x + mim.width / 2 - centre)
+                if best is None or score < best[0]:
+                    best = (score, x)
+            if best is None:
+                sys.exit(f"draw: no room for {mim.name} above {self.name}")
+            lefts.append(best[1])
+            busy += [dx for net, dx in mim_xs(best[1], mim)]
+        return lefts
+
+    def mim_bottom(self, upper, base):
+        if not self.mims_above:
+            return base + 0.6
+        depth = max([c.device.width for c in upper if c.device] + [0.7])
+        return base + depth + 1.8
 
     def weight(self, net):
         return self.weights.get(net, 0.3 if net in SUPPLIES else 1.0)
@@ -733,11 +776,9 @@ class Plan:
             points += [p for c in bottom for p in terminal_points(c, False, floor)]
             lower_nets |= {net for c in bottom for net, x in terminal_xs(c)}
             points += [p for c in upper for p in terminal_points(c, True, base)]
-            x = right + 1.5
-            for mim in self.mims:
-                (plus, plus_x), (minus, minus_x) = mim_xs(x, mim)
-                points += [(plus, plus_x, base + 0.6 + mim.length / 2 - 1.3), (minus, minus_x, base + 0.3)]
-                x += mim.width + 4.0
+            for mim, x in zip(self.mims, self.mim_lefts(lower, upper, right)):
+                y = self.mim_bottom(upper, base)
+                points += [(net, mx, my) for (net, mx), my in zip(mim_xs(x, mim), mim_ys(y, mim))]
             tracks, total = assign_slots(points, lower_nets, base, self.weight, floor)
             if tracks is not None and (best is None or total < best[0]):
                 best = (total, base, tracks)
@@ -748,12 +789,10 @@ class Plan:
             upper_terminals += layout.draw_row(bottom, flip=False, base=floor)
 
         # MIM capacitors beside the PMOS row
-        x = right + 1.5
-        for mim in self.mims:
-            top, bottom = draw_mim(layout.canvas, x, base + 0.6, mim.width, mim.length)
+        for mim, x in zip(self.mims, self.mim_lefts(lower, upper, right)):
+            top, bottom = draw_mim(layout.canvas, x, self.mim_bottom(upper, base), mim.width, mim.length)
             top.net, bottom.net = mim.nets[0], mim.nets[1]
             upper_terminals += [top, bottom]
-            x += mim.width + 4.0
         layout.route(lower_terminals, upper_terminals, self.ports, tracks)
         return layout
 
@@ -833,7 +872,18 @@ def chains():
                 reference.append([device])
     reference = [[d.name for d in stage] for stage in reference]
 
-    # interleave, reference first and last
+    # try every order of the sensed stages between the reference stages, and keep the shortest wiring
+    best = None
+    for order in itertools.permutations(sensed):
+        plan = chains_plan(reference, list(order), by_name, free=False)
+        if best is None or plan.cost() < best[0]:
+            best = (plan.cost(), order)
+    return chains_plan(reference, list(best[1]), by_name).draw()
+
+
+def chains_plan(reference, sensed, by_name, free=True):
+    """Interleave the stages, reference first and last, with dummies at both ends of every row."""
+    by_name = {n: d for n, d in by_name.items() if not n.endswith(("_dummy1", "_dummy2"))}
     stages = []
     for k in range(max(len(reference), len(sensed))):
         stages += reference[k:k + 1] + sensed[k:k + 1]
@@ -843,7 +893,7 @@ def chains():
     upper = [[n for n in stage if by_name[n].is_pmos and by_name[n].nets[3] != "VDDA"] for stage in stages]
     bottom = [[n for n in stage if by_name[n].is_pmos and by_name[n].nets[3] == "VDDA"] for stage in stages]
 
-    # dummies at both ends, copies of their neighbours with every terminal on the rail
+    # dummies are copies of their neighbours with every terminal on the rail
     for row in (lower, upper, bottom):
         names = [n for stage in row for n in stage]
         for end, neighbour in ((0, names[0]), (-1, names[-1])):
@@ -855,10 +905,9 @@ def chains():
                 row.insert(0, [dummy.name])
             else:
                 row.append([dummy.name])
-    mims = [d.name for d in devices if d.model == "cap_cmim"]
-    plan = Plan("tav_chains", lower, upper, mims, bottom_groups=bottom,
+    mims = [d.name for d in by_name.values() if d.model == "cap_cmim"]
+    return Plan("tav_chains", lower, upper, mims, bottom_groups=bottom, mims_above=True, free=free,
                 weights={"SENSE": 2.0, "s_a": 2.0, "s_b": 2.0, "s_m": 2.0}, by_name=by_name)
-    return plan.draw()
 
 
 def write(layout):
