@@ -9,11 +9,13 @@ RCONV conv_src conv_in 100
 XBCONV conv conv_in vdda 0 sg13g2_buf_1
 
 * sense edge at the sensed rail level, first in the first race and second in the next
-VSENSE sense_src 0 pwl 0 0 30n 0 30.2n {1.8 + 0} 50n {1.8 + 0} 50.2n 0 70.5n 0 70.7n {1.8 + 0} 90n {1.8 + 0} 90.2n 0
+* The edges are 2 ns apart, well clear of the offset between the two inputs (about 0.5 ns at
+* the slow corner, because SENSE swings above VDDA), so each race has a clear winner.
+VSENSE sense_src 0 pwl 0 0 30n 0 30.2n {1.8 + 0} 50n {1.8 + 0} 50.2n 0 72n 0 72.2n {1.8 + 0} 90n {1.8 + 0} 90.2n 0
 RSENSE sense_src sense 1k
 
-* reference edge through a kit buffer, half a nanosecond apart from sense
-VREF ref_src 0 pwl 0 0 30.5n 0 30.7n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0
+* reference edge through a kit buffer
+VREF ref_src 0 pwl 0 0 32n 0 32.2n {vdd} 50n {vdd} 50.2n 0 70n 0 70.2n {vdd} 90n {vdd} 90.2n 0
 RREF ref_src ref_in 100
 XBREF ref ref_in vdda 0 sg13g2_buf_1
 
@@ -29,11 +31,11 @@ tran 10p 110n
 meas tran vrail find v(vdda) at=25n
 let half = vrail/2
 
-* done delay from the later request of each race
+* done delay from the reference edge, which sets DONE in either race
 let t_done_a = -1
 let t_done_b = -1
 meas tran t_done_a trig v(ref) val=$&half rise=1 td=25n targ v(done) val=$&half rise=1 td=25n
-meas tran t_done_b trig v(sense) val=0.9 rise=1 td=65n targ v(done) val=$&half rise=1 td=65n
+meas tran t_done_b trig v(ref) val=$&half rise=1 td=65n targ v(done) val=$&half rise=1 td=65n
 
 * the grant held in WIN through each race
 let win_a = -1

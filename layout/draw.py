@@ -1,5 +1,6 @@
 # tavsense layout
 
+import datetime
 import itertools
 import math
 import pathlib
@@ -41,7 +42,7 @@ TOPMETAL1 = (126, 0)
 # routing grid
 PITCH = 0.75         # between two risers of one layer
 WIRE = 0.24          # Metal2, Metal3 and Metal4 wire width
-TRACK_PITCH = 1.0   # wide, because neighbouring risers and tracks couple strongly at the least space
+TRACK_PITCH = 1.0    # wide, because neighbouring risers and tracks couple strongly at the least space
 VIA = 0.19
 CUT = 0.16
 TRACK_START = 1.3    # first channel track above the tops of the NMOS actives
@@ -151,9 +152,6 @@ class Column:
         self.rail = None
         self.rail_y = 0.0
         self.tap_riser = True
-
-    def kind(self):
-        return (self.tap is not None, self.thick, self.well)
 
 
 def contact_rows(w):
@@ -285,27 +283,6 @@ def place_rows(rows):
     return max(ends)
 
 
-def place(columns):
-    """Give each column its x, leaving the gap that its neighbour needs."""
-    x = 0.0
-    previous = None
-    for column in columns:
-        if previous is not None:
-            if previous.well != column.well:
-                gap = GAP_WELL
-            elif previous.tap is not None or column.tap is not None:
-                gap = GAP_TAP
-            elif previous.thick != column.thick:
-                gap = GAP_OXIDE
-            else:
-                gap = GAP_SAME
-            x += gap
-        column.x = snap(x)
-        x += column.width
-        previous = column
-    return x
-
-
 def runs(columns, key):
     """Yield maximal runs of neighbouring columns that share key."""
     group = []
@@ -356,8 +333,6 @@ class Layout:
     def __init__(self, name):
         self.name = name
         self.canvas = Canvas(name)
-        self.terminals = []
-        self.upper = []
         self.rails = []
 
     def draw_row(self, columns, flip, base):
@@ -462,34 +437,6 @@ def net_spans(points):
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     return spans
-
-
-def assign_tracks(points, upper_points, weights):
-    """Give each net a channel track, nets sharing a track where their spans leave room."""
-    ends = []
-    members = []
-    for net, (low, high) in sorted(net_spans(points).items(), key=lambda item: (item[1][0], item[0])):
-        high = max(high, low + 0.5)
-        for k, end in enumerate(ends):
-            if low - end >= 0.6:
-                ends[k] = high
-                members[k].append(net)
-                break
-        else:
-            ends.append(high)
-            members.append([net])
-
-    # lift the tracks whose nets reach mostly the PMOS row
-    def pull(nets):
-        total = 0.0
-        for net in nets:
-            above = sum(1 for n, x in upper_points if n == net)
-            below = sum(1 for n, x in points if n == net) - above
-            total += (above - below) * weights.get(net, 1.0)
-        return total
-    members.sort(key=pull)
-    tracks = {net: TRACK_START + k * TRACK_PITCH for k, nets in enumerate(members) for net in nets}
-    return tracks, len(members)
 
 
 def terminal_points(column, flip, base):
@@ -827,28 +774,13 @@ def mutex():
     shared_lower = [d.name for d in devices if d.is_mos and not d.is_pmos and d.name not in paired]
     shared_upper = [d.name for d in devices if d.is_mos and d.is_pmos and d.name not in paired]
 
-    best = None
-    for centre in (False, True):
-        lower = [list(sense_lower), [], list(shared_lower)]
-        upper = [list(sense_upper), [], list(shared_upper)]
-        if centre:
-            lower = [lower[0], lower[2], lower[1]]
-            upper = [upper[0], upper[2], upper[1]]
-        else:
-            lower = [lower[2], [TAP], lower[0], lower[1]]
-            upper = [upper[2], [TAP], upper[0], upper[1]]
-        mirror_lower = [g for g in lower if g and g[0] in sense_lower][0]
-        mirror_upper = [g for g in upper if g and g[0] in sense_upper][0]
-        target_lower = [g for g in lower if not g][0]
-        target_upper = [g for g in upper if not g][0]
-        links = [(mirror_lower, target_lower, pairs), (mirror_upper, target_upper, pairs)]
-        plan = Plan("tav_mutex", lower, upper, tap_every=None if not centre else 12.0, links=links)
-        if best is None or plan.cost() < best.cost():
-            best = plan
-    return best.draw()
-
-
-STAGES_A_BLOCK = 1
+    # shared block on the left, then a tap, the sense side, a tap on the axis and the reference side
+    sense_lower, sense_upper = list(sense_lower), list(sense_upper)
+    reference_lower, reference_upper = [], []
+    lower = [list(shared_lower), [TAP], sense_lower, [TAP], reference_lower]
+    upper = [list(shared_upper), [TAP], sense_upper, [TAP], reference_upper]
+    links = [(sense_lower, reference_lower, pairs), (sense_upper, reference_upper, pairs)]
+    return Plan("tav_mutex", lower, upper, tap_every=16.0, links=links).draw()
 
 
 def chains():
@@ -883,7 +815,7 @@ def chains():
 
 def chains_plan(reference, sensed, by_name, free=True):
     """Interleave the stages, reference first and last, with dummies at both ends of every row."""
-    by_name = {n: d for n, d in by_name.items() if not n.endswith(("_dummy1", "_dummy2"))}
+    by_name = {n: d for n, d in by_name.items() if not n.endswith(("_dummy_left", "_dummy_right"))}
     stages = []
     for k in range(max(len(reference), len(sensed))):
         stages += reference[k:k + 1] + sensed[k:k + 1]
@@ -896,12 +828,12 @@ def chains_plan(reference, sensed, by_name, free=True):
     # dummies are copies of their neighbours with every terminal on the rail
     for row in (lower, upper, bottom):
         names = [n for stage in row for n in stage]
-        for end, neighbour in ((0, names[0]), (-1, names[-1])):
+        for side, neighbour in (("left", names[0]), ("right", names[-1])):
             model = by_name[neighbour]
             rail = model.nets[3]
-            dummy = Device(f"{model.name}_dummy{end + 2}", [rail] * 4, model.model, model.width, model.length)
+            dummy = Device(f"{model.name}_dummy_{side}", [rail] * 4, model.model, model.width, model.length)
             by_name[dummy.name] = dummy
-            if end == 0:
+            if side == "left":
                 row.insert(0, [dummy.name])
             else:
                 row.append([dummy.name])
@@ -915,7 +847,8 @@ def write(layout):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(layout.canvas.cell)
     path = OUT / f"{layout.name}.gds"
-    library.write_gds(path)
+    # a fixed date, so that an unchanged layout gives an unchanged file
+    library.write_gds(path, timestamp=datetime.datetime(2026, 1, 1))
     (xmin, ymin), (xmax, ymax) = layout.canvas.cell.bounding_box()
     print(f"draw: {path.relative_to(ROOT)} {xmax - xmin:.1f} um x {ymax - ymin:.1f} um")
 
