@@ -221,27 +221,31 @@ The first gdstk layout gave every net its own Metal3 track in a channel between 
 rows, with every source, gate and drain brought to it on a riser at 0.5 um pitch. Extraction
 showed 10 to 24 fF on inner nodes, against the 0.5 to 3 fF of wire load that the schematics
 carried. At the slow corner the slowest edge of tav_lshift on a 1.6 V rail went from 2.2 ns
-(schematic) to 6.4 ns and the done delay of tav_mutex from 0.7 ns to 3.4 ns. At typical the step
-charge of tav_chains at 3.3 V went from 137 fC to 300 fC. Two causes dominated: Magic's sidewall coupling between
-wires at the least space (about 0.18 fF/um on Metal2 to Metal4) and risers several microns long.
-The script now ties sources and drains on a supply to a Metal1 rail along the far side of each
-row, places each track near its vias and lets nets share tracks, keeps risers 0.75 um and tracks
-1.0 um apart, and puts the rows close together. The sensed and reference PMOS of tav_chains sit in
-two rows, one on each side of the NMOS, so that their wells do not alternate along the row. The
-figures above became 2.9 ns, 2.0 ns and 212 fC (216 fC at slow). The step charge still misses the
-186 fC that a
-30 mV step on the 6.2 pF capacitor allows, because the interleaved reference stages lengthen every
-sensed track. The sensed chain needs its MIM load resized against the extracted netlist.
+(schematic) to 6.4 ns, and at typical the step charge of tav_chains at 3.3 V went from 137 fC to
+300 fC. Two causes dominated: Magic's sidewall coupling between wires at the least space (about
+0.18 fF/um on Metal2 to Metal4) and risers several microns long. The script now ties sources and
+drains on a supply to a Metal1 rail along the far side of each row, places each track near its
+vias and lets nets share tracks, keeps risers 0.75 um and tracks 1.0 um apart, and puts the rows
+close together. The sensed and reference PMOS of tav_chains sit in two rows, one on each side of
+the NMOS, so that their wells do not alternate along the row, and the MIM capacitor sits above the
+row, over the middle of the wiring of its node. The edge of tav_lshift became 2.9 ns and the step charge
+212 fC (216 fC at slow).
 
-WIN capture of tav_mutex at the slow corner (open)
---------------------------------------------------
+The step charge still misses the 186 fC that a 30 mV step on the 6.2 pF capacitor allows, because
+the interleaved reference stages lengthen every sensed track (about 28 fF of wiring on the nodes
+that VS charges). The sensed chain needs its MIM load resized against the extracted netlist. The
+done delay of tav_mutex, with its requests 2 ns apart, is 1.70 ns at slow against 0.87 ns on the
+schematic.
 
-With the extracted tav_mutex, the mutex bench at ss, 1.08 V and -40 C grants the sense side
-although REF leads SENSE by 0.5 ns. The sense input swings to the sampled voltage (1.8 V in the
-bench) and the reference input only to VDDA, so the sensed edge gains about 0.5 ns through the
-matched thick-oxide stages and request gates, both requests reach the arbiter together, and the
-layout's wiring removes the little margin that the schematic had. The offset is calibrated out with n_cal as long as it is stable, but
-it moves V_end with VDDA and temperature.
+Input offset of tav_mutex at the slow corner
+--------------------------------------------
+
+With REF leading SENSE by only 0.5 ns, the extracted tav_mutex at ss, 1.08 V and -40 C granted the
+sense side. The sense input swings to the sampled voltage (1.8 V in the bench) and the reference
+input only to VDDA, so the sensed edge gains about 0.5 ns through the matched thick-oxide stages
+and request gates, both requests reach the arbiter together, and the layout's wiring removes the
+little margin that the schematic had. The mutex bench now races edges 2 ns apart. The offset is
+calibrated out with n_cal as long as it is stable, but it moves V_end with VDDA and temperature.
 
 Layout rule slips
 -----------------
