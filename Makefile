@@ -51,3 +51,8 @@ SWEEP_RUN := build/signoff/tavsense.sim.sweep/spec/sweep/tt
 sim: all
 	signoff sim signoff/tavsense.toml sweep --corner tt; status=$$?; \
 	grep -h ': input ' $(SWEEP_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status
+
+# Run each block's shortest bench at the crossing corners, outside CI
+.PHONY: crossings
+crossings:
+	sh scripts/crossings.sh
