@@ -94,7 +94,16 @@ Whole-circuit simulation time
 The whole circuit at typical simulated at about 250 CPU-seconds a microsecond of active loop,
 three times the core alone. Twenty kit buffers on the outputs that only the bench reads (CODE,
 RAW and the flags) took a quarter of that (506 against 373 s for the first 2 us), so those
-outputs now leave the bridge directly. The full sweep at typical still takes about 55 CPU-minutes.
+outputs now leave the bridge directly. The full sweep at typical still took about 55 CPU-minutes.
+
+The rest of the gap came from ngspice itself. Copies of the first 0.3 us of the typical sweep
+(wake and calibration sample, loop running) took 2.4 times the time points of the same circuit
+driven by plain sources (1880 against 765 points in 50 ns), and a single static dac_bridge or
+adc_bridge added to the plain copy was enough to bring the count back to 1800. The kit buffers,
+the d_cosim instance and the bridge edges made no difference. ngspice sets the truncation
+tolerance trtol to 1 instead of 7 whenever a deck holds XSPICE code models. tav_whole.spice now
+sets `.option xtrtol=7`, which restores the tolerance of the core benches, and the copy fell to
+800 points in 50 ns and from 88 to 51 CPU-seconds.
 
 Transient fallback in the remaining benches
 -------------------------------------------

@@ -7,6 +7,11 @@
 * at time zero. The shunt adds about 1 pA a node.
 .option rshunt=1e12
 
+* keep the core benches' truncation tolerance
+* ngspice drops trtol from 7 to 1 whenever a deck holds XSPICE bridges, which gave the
+* whole circuit 2.4 times the time points of the core benches for the same loop.
+.option xtrtol=7
+
 * ramp the supplies
 * Every supply and source starts at 0 V, so the operating point is the trivial one
 * and every latch in the loop is set by the circuit itself as the rails rise.
