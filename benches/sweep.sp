@@ -5,19 +5,19 @@
 * schedule
 * Every interval is counted in loop steps at the longest step period of any corner,
 * so one deck serves all corners. A reading needs 3 ticks to synchronise the request,
-* 66 to sample and hold, and its raw code plus one to convert. Each tick budget below
+* 36 to select, sample and hold, and its raw code plus one to convert. Each tick budget below
 * covers the largest raw code that the corners allow at that input, and the
-* calibration budget covers 82 wake, sample and hold ticks and its raw code.
+* calibration budget covers 52 wake, select, sample and hold ticks and its raw code.
 .param step=20n
 .param move=50n settle=100n
-.param read1={20n + 200*step}
-.param read2={read1 + 220*step + move + settle}
-.param read3={read2 + 210*step + move + settle}
-.param read4={read3 + 180*step + move + settle}
-.param read5={read4 + 130*step + move + settle}
-.param read6={read5 + 110*step + move + settle}
-.param read7={read6 + 90*step + move + settle}
-.csparam stop={read7 + 90*step}
+.param read1={20n + 170*step}
+.param read2={read1 + 190*step + move + settle}
+.param read3={read2 + 180*step + move + settle}
+.param read4={read3 + 150*step + move + settle}
+.param read5={read4 + 100*step + move + settle}
+.param read6={read5 + 80*step + move + settle}
+.param read7={read6 + 60*step + move + settle}
+.csparam stop={read7 + 60*step}
 
 * raise VCAL with the storage node
 VCAL vcal_src 0 pwl 0 0 10n {vcal}

@@ -84,7 +84,9 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
    * - DR13
      - sampling time constant lines disagree
      - minor
-     - 64 sample ticks, at most 14 ns
+     - 32 sample ticks and a time constant of at most 14 ns. The loop steps at about 5.5 ns
+       while it only counts (typical sweep), against the 3 ns the plan assumed, so 32 ticks give
+       about 175 ns at typical and at least 10 time constants at every corner
      - sweep 1.6 V reading (run in CI at tt, slow and fast; code_1v6)
    * - DR14
      - idle current at the kit's upper leakage
