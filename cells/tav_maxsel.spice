@@ -2,8 +2,8 @@
 
 .subckt tav_maxsel VSTORE VCAL VMAX SELH SELHB VSS
 * cross-coupled pair, holds VMAX between readings
-XM1 VMAX VCAL VSTORE VMAX sg13_hv_pmos w=20u l=0.4u ng=4  $ 0.4 nA back-feed when fast; only start-up and idle rely on it now
-XM2 VMAX VSTORE VCAL VMAX sg13_hv_pmos w=20u l=0.4u ng=4
+XM1 VMAX VCAL VSTORE VMAX sg13_hv_pmos w=100u l=0.4u ng=20  $ VMAX 60 mV short 13 us after a ramp inside the dead band when slow, 5.9 nA back-feed when fast
+XM2 VMAX VSTORE VCAL VMAX sg13_hv_pmos w=100u l=0.4u ng=20
 
 * follow a source that leads VMAX inside the pair's dead band
 * Gate and drain sit on VMAX, so neither device conducts from VMAX into a lower source. Without

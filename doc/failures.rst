@@ -282,3 +282,18 @@ trouble with node vcal' at 1.01 us, 0.3 us after the first loss, while the sense
 switching at VS = 1.26 V. The trace up to the stop gave V_end 1.494 V, and the present layout runs
 the bench to its end. The stop is the one already seen at the slow corner on the schematic, and
 its device has not been found.
+
+VMAX short after a ramp inside the dead band
+--------------------------------------------
+
+With VDD12 absent SELECT cannot act, and at ss and -40 C VMAX stayed 155 mV below a storage node
+that ramped to 3.0 V after VCAL had settled at 2.5 V (startup bench, case 4, measured 13 us
+after the ramp). The 0.5 V between the sources is inside the cross-coupled pair's dead band, so
+only subthreshold current of the pair charged the 4 pF reservoir. Ten times wider diode devices
+from each source (XM27, XM28) changed nothing (159.6 mV), because their gate sits on VMAX and
+their drive is the shortfall itself. Five times wider cross-coupled devices, whose gate sits on
+the other source, cut the shortfall to 60 mV in the worst of the eight cases (ten times wider:
+24 mV), at the cost of more leakage into the lower source when fast and hot: the backfeed bench
+gave 5.9 nA at fast with five times and 9.96 nA with ten times (limit 10 nA). The pair is now
+five times wider. Runs: ngspice on copies of the startup deck at slow and of the backfeed deck at
+fast with the pair resized.
