@@ -10,8 +10,8 @@ import numpy as np
 
 # Datasheet ratio k_typ
 # This is k_fit of `signoff sim signoff/tavsense.toml discharge --corner tt` on the
-# schematic core. It moves to the extracted typical core once the chains are drawn.
-K_TYP = 0.00698
+# typical core with tav_chains, tav_mutex and tav_lshift extracted from their layouts.
+K_TYP = 0.010215
 V_CAL = 2.5
 
 # Read delays after the strobe edges
