@@ -31,6 +31,9 @@ VSTORE vstore_src 0 pwl 0 0 10n 3.3
 + {read6 - move - settle} 1.6 {read6 - settle} 1.0
 + {read7 - move - settle} 1.0 {read7 - settle} 0
 
+* hold RECAL low
+VRECAL recal_src 0 0
+
 * request a reading once the node has settled
 VSTART start_src 0 pwl 0 0
 + {read1} 0 {read1 + 0.2n} {vdd} {read1 + 20n} {vdd} {read1 + 20.2n} 0

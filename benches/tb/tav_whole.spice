@@ -22,9 +22,8 @@ VEN en_src 0 pwl 0 0 20n 0 20.2n {vdd}
 REN en_src en_in 100
 XBEN en en_in vddl 0 sg13g2_buf_1
 
-* take requests from the deck's start_src, with RECAL held low
+* take START and RECAL from the deck's start_src and recal_src
 RSTART start_src start 100
-VRECAL recal_src 0 0
 RRECAL recal_src recal 100
 
 * converter
