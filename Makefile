@@ -51,3 +51,11 @@ SWEEP_RUN := build/signoff/tavsense.sim.sweep/spec/sweep/tt
 sim: all
 	signoff sim signoff/tavsense.toml sweep --corner tt; status=$$?; \
 	grep -h ': input ' $(SWEEP_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status
+
+# Run the sweep with 20 more readings at 2.5 V on both sources, outside CI (about four CPU-hours)
+SWEEP_LONG_RUN := build/signoff/tavsense.sim.sweep_long/spec/sweep_long/tt
+
+.PHONY: sweep-long
+sweep-long: all
+	signoff sim signoff/tavsense.toml sweep_long --corner tt; status=$$?; \
+	grep -hE ': input |selector: |VMAX short' $(SWEEP_LONG_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status

@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(vddl) v(vstore_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
-+ v(vstore) v(vdd12) i(vdd12)
++ v(vstore) v(vdd12) i(vdd12) v(xdut.xsel.gs) v(xdut.xsel.gc)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 * Start the record once the rails are up, because the logic outputs sit at half
@@ -61,8 +61,12 @@ let v_store = v(vstore)
 let i_store = (v(vstore_src) - v(vstore)) / 1k
 let v_vdd12 = v(vdd12)
 let i_vdd12 = -i(vdd12)
+
+* name the gates of the selector's parallel PMOS
+let gs = v(xdut.xsel.gs)
+let gc = v(xdut.xsel.gc)
 wrdata sweep.dat v(vddl) v(vstore_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
-+ v_store i_store v_vdd12 i_vdd12
++ v_store i_store v_vdd12 i_vdd12 gs gc
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 .endc
