@@ -3,20 +3,21 @@
 .include tb/tav_whole.spice
 
 * schedule
-* Intervals are counted in loop steps at the slowest corner (ss, -40 C), 13.5 ns at
-* 1.08 V, with margin. At 1.32 V the reference chain is faster, so the readings are
-* counted at a shorter step. The calibration covers 84 wake, select, sample and hold
-* ticks and its raw code. Each reading covers 3 synchronising ticks, 68 select,
-* sample and hold ticks and a raw code of up to 100, and the one with RECAL high adds
-* a recalibration of 69 ticks and its raw code.
-.param step_low=14n step_high=12n
+* Intervals are counted in loop steps at the longest step of any corner at each
+* rail, with margin. The step was 13.1 ns at 1.08 V and 9.8 ns at 1.32 V at typical,
+* 13.5 ns at ss and -40 C with 1.08 V, and 10.2 ns at ff and 85 C with 1.32 V. The
+* calibration covers 84 wake, select, sample and hold ticks and a raw code of up to
+* 100. Each reading covers 3 synchronising ticks, 68 select, sample and hold ticks
+* and a raw code of up to 110, and the one with RECAL high adds a recalibration of
+* 69 ticks and a raw code of up to 85.
+.param step_low=14.5n step_high=11n
 .param move=100n settle=50n
-.param moved={20n + 175*step_low}
+.param moved={20n + 185*step_low}
 .param read1={moved + move + settle}
-.param read2={read1 + 172*step_high}
+.param read2={read1 + 185*step_high}
 .csparam moved={moved}
 .csparam high_from={moved + move}
-.csparam stop={read2 + 322*step_high}
+.csparam stop={read2 + 340*step_high}
 
 * fix the supply levels
 * VDD12, the logic rail and EN are set in the control block below, because
