@@ -4,12 +4,12 @@
 
 * schedule
 * Intervals are counted in loop steps at the longest step of any corner at each
-* rail, with margin. The step was 13.1 ns at 1.08 V and 9.8 ns at 1.32 V at typical,
-* 13.5 ns at ss and -40 C with 1.08 V, and 10.2 ns at ff and 85 C with 1.32 V. The
-* calibration covers 84 wake, select, sample and hold ticks and a raw code of up to
-* 100. Each reading covers 3 synchronising ticks, 68 select, sample and hold ticks
-* and a raw code of up to 110, and the one with RECAL high adds a recalibration of
-* 69 ticks and a raw code of up to 85.
+* rail. The step is 13.1 ns at 1.08 V and 9.8 ns at 1.32 V at typical, 13.5 and
+* 9.2 ns at slow, and 12.8 and 10.2 ns at fast. The calibration covers 84 wake,
+* select, sample and hold ticks and its raw code, and each reading 3 synchronising
+* ticks, 68 select, sample and hold ticks and its raw code. The codes are largest at
+* fast (104 for the calibration at 1.08 V, 115 at 3.0 V and 91 for the
+* recalibration at 1.32 V), where the schedule leaves about 6 percent to spare.
 .param step_low=14.5n step_high=11n
 .param move=100n settle=50n
 .param moved={20n + 185*step_low}
