@@ -21,10 +21,10 @@
 * The repeated readings at 2.5 V follow each other at the measured step of the
 * slowest corner, 13.5 ns at ss and -40 C, with margin, so that little idle time
 * lets VMAX recover between them. Each covers 3 synchronising ticks, 68 select,
-* sample and hold ticks and a raw code of up to 90.
+* sample and hold ticks and a raw code of up to 95.
 .param step_repeat=14n
 .param repeat={read7 + 90*step + move + settle}
-.param spacing={165*step_repeat}
+.param spacing={170*step_repeat}
 .csparam stop={repeat + 20*spacing}
 
 * raise VCAL with the storage node
