@@ -101,9 +101,12 @@ The rest of the gap came from ngspice itself. Copies of the first 0.3 us of the 
 driven by plain sources (1880 against 765 points in 50 ns), and a single static dac_bridge or
 adc_bridge added to the plain copy was enough to bring the count back to 1800. The kit buffers,
 the d_cosim instance and the bridge edges made no difference. ngspice sets the truncation
-tolerance trtol to 1 instead of 7 whenever a deck holds XSPICE code models. tav_whole.spice now
-sets `.option xtrtol=7`, which restores the tolerance of the core benches, and the copy fell to
-800 points in 50 ns and from 88 to 51 CPU-seconds.
+tolerance trtol to 1 instead of 7 whenever a deck holds XSPICE code models. With `.option
+xtrtol=7`, the tolerance of the core benches, the copy fell to 800 points in 50 ns and from 88 to
+51 CPU-seconds, and a whole typical sweep gave the same codes but one at 3.0 V in 34 instead of
+about 60 CPU-minutes. The fast sweep with the drawn cells extracted then stopped at 3.92 us with
+"timestep too small", while copies of it ran past 4.3 us with trtol at 1 (539 s) and at 3 (383 s).
+The whole-circuit benches keep ngspice's trtol of 1 until that stop is understood.
 
 Transient fallback in the remaining benches
 -------------------------------------------

@@ -7,11 +7,6 @@
 * at time zero. The shunt adds about 1 pA a node.
 .option rshunt=1e12
 
-* keep the core benches' truncation tolerance
-* ngspice drops trtol from 7 to 1 whenever a deck holds XSPICE bridges, which gave the
-* whole circuit 2.4 times the time points of the core benches for the same loop.
-.option xtrtol=7
-
 * ramp the supplies
 * Every supply and source starts at 0 V, so the operating point is the trivial one
 * and every latch in the loop is set by the circuit itself as the rails rise.
@@ -27,9 +22,8 @@ VEN en_src 0 pwl 0 0 20n 0 20.2n {vdd}
 REN en_src en_in 100
 XBEN en en_in vddl 0 sg13g2_buf_1
 
-* take requests from the deck's start_src, with RECAL held low
+* take START and RECAL from the deck's start_src and recal_src
 RSTART start_src start 100
-VRECAL recal_src 0 0
 RRECAL recal_src recal 100
 
 * converter
