@@ -783,63 +783,665 @@ def mutex():
     return Plan("tav_mutex", lower, upper, tap_every=16.0, links=links).draw()
 
 
-def chains():
-    ports, devices = read_cell("tav_chains")
-    by_name = {d.name: d for d in devices}
+# chains, drawn compact
 
-    # sensed stages by the node each one drives
-    sensed = [["XSM1", "XSM2"], ["XSM3", "XSM4", "XSM5", "XSM6"], ["XSM7", "XSM8", "XSM9"],
-              ["XSM10", "XSM11", "XSM12", "XSM13", "XSM14", "XSM15"], ["XSM16", "XSM17", "XSM18"]]
-    sensed = [[n for n in stage if n in by_name] for stage in sensed]
-    listed = {n for stage in sensed for n in stage}
-    sensed[-1] += [d.name for d in devices if d.name.startswith("XS") and d.is_mos and d.name not in listed]
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+STEP = 0.08            # an active step keeps this far from the narrower gate
+STACKED = 0.35         # gate to gate across an uncontacted diffusion
+CHANNEL_PITCH = 0.5
+RAIL = 0.6             # supply rail width
 
-    # reference stages, one inverter each, in the order of the edge
-    reference = []
-    for device in devices:
-        if device.name.startswith("XR") and device.is_mos:
-            if reference and reference[-1][0].nets[0] == device.nets[0]:
-                reference[-1].append(device)
+
+def reach(length):
+    """Gate edge to contact centre; every strap then clears the next gate pad by the Metal1 space."""
+    return snap(max(0.24, 0.44 - length / 2))
+
+
+class Strip:
+    """Devices in series on one active, as [net, device, net, ..., net]; inner nets without a contact."""
+
+    def __init__(self, sequence, by_name, bare=()):
+        self.sequence = list(sequence)
+        self.nodes = sequence[0::2]
+        self.devices = [by_name[n] for n in sequence[1::2]]
+        for k, device in enumerate(self.devices):
+            ends = {self.nodes[k], self.nodes[k + 1]}
+            if ends != {device.nets[0], device.nets[2]}:
+                sys.exit(f"draw: {device.name} does not join {sorted(ends)}")
+        last = len(self.nodes) - 1
+        self.contacted = [k in (0, last) or net not in bare for k, net in enumerate(self.nodes)]
+        self.bare = bare
+        self.by_name = by_name
+        self.gates = []
+        x = 0.0
+        for k, device in enumerate(self.devices):
+            if k == 0:
+                x += reach(device.length) + 0.15
+            elif self.contacted[k]:
+                x += reach(self.devices[k - 1].length) + reach(device.length)
             else:
-                reference.append([device])
-    reference = [[d.name for d in stage] for stage in reference]
+                x += STACKED
+            self.gates.append(snap(x))
+            x += device.length
+        self.length = snap(x + reach(self.devices[-1].length) + 0.15)
 
-    # try every order of the sensed stages between the reference stages, and keep the shortest wiring
-    best = None
-    for order in itertools.permutations(sensed):
-        plan = chains_plan(reference, list(order), by_name, free=False)
-        if best is None or plan.cost() < best[0]:
-            best = (plan.cost(), order)
-    return chains_plan(reference, list(best[1]), by_name).draw()
+    def mirrored(self):
+        return Strip(list(reversed(self.sequence)), self.by_name, self.bare)
+
+    def contact_x(self, k):
+        if k == 0:
+            return self.gates[0] - reach(self.devices[0].length)
+        previous = self.devices[k - 1]
+        return self.gates[k - 1] + previous.length + reach(previous.length)
+
+    def sites(self, x0):
+        """Nets and x of the contacts and gate heads, as (net, x, kind)."""
+        sites = []
+        for k, net in enumerate(self.nodes):
+            if self.contacted[k]:
+                sites.append((net, x0 + self.contact_x(k), "diffusion"))
+        for device, gate in zip(self.devices, self.gates):
+            sites.append((device.nets[1], x0 + gate + device.length / 2, "gate"))
+        return sites
+
+    def widest(self):
+        return max(d.width for d in self.devices)
 
 
-def chains_plan(reference, sensed, by_name, free=True):
-    """Interleave the stages, reference first and last, with dummies at both ends of every row."""
-    by_name = {n: d for n, d in by_name.items() if not n.endswith(("_dummy_left", "_dummy_right"))}
-    stages = []
-    for k in range(max(len(reference), len(sensed))):
-        stages += reference[k:k + 1] + sensed[k:k + 1]
+def contact_bottoms(low, high):
+    count = max(1, int((high - low - 0.14 + 0.2) / 0.36 + 1e-6))
+    offset = snap((high - low - 0.14 - (count * CUT + (count - 1) * 0.2)) / 2)
+    return [low + 0.07 + offset + k * 0.36 for k in range(count)]
 
-    # NMOS in the middle, PMOS on VS above and PMOS on VDDA below
-    lower = [[n for n in stage if not by_name[n].is_pmos] for stage in stages]
-    upper = [[n for n in stage if by_name[n].is_pmos and by_name[n].nets[3] != "VDDA"] for stage in stages]
-    bottom = [[n for n in stage if by_name[n].is_pmos and by_name[n].nets[3] == "VDDA"] for stage in stages]
 
-    # dummies are copies of their neighbours with every terminal on the rail
-    for row in (lower, upper, bottom):
-        names = [n for stage in row for n in stage]
-        for side, neighbour in (("left", names[0]), ("right", names[-1])):
-            model = by_name[neighbour]
-            rail = model.nets[3]
-            dummy = Device(f"{model.name}_dummy_{side}", [rail] * 4, model.model, model.width, model.length)
-            by_name[dummy.name] = dummy
+def draw_strip(canvas, strip, x0, fy, rail_net, rail_y, outer=(), outer_y=0.0):
+    """Draw a strip in a frame whose channel side is +y (fy maps to the cell); return its terminals."""
+    def box(layer, xa, ya, xb, yb):
+        canvas.box(layer, xa, fy(ya), xb, fy(yb))
+
+    terminals = []
+    devices = strip.devices
+    last = len(strip.nodes) - 1
+
+    # gates with their contact heads on the channel side
+    for device, gate in zip(devices, strip.gates):
+        xa, xb = x0 + gate, x0 + gate + device.length
+        xc = (xa + xb) / 2
+        box(ACTIV, xa, -device.width, xb, 0)
+        box(GATPOLY, xa, -device.width - 0.18, xb, 0.33)
+        head = max(0.3, device.length)
+        box(GATPOLY, xc - head / 2, 0.33, xc + head / 2, 0.63)
+        box(CONT, xc - 0.08, 0.40, xc + 0.08, 0.56)
+        box(METAL1, xc - 0.13, 0.30, xc + 0.13, 0.70)
+        if device.nets[1] == rail_net:
+            terminals.append(Terminal("rail gate", xc, 0.70))
+        else:
+            terminals.append(Terminal(device.nets[1], xc, 0.70))
+        terminals[-1].kind = "gate"
+
+    # diffusions, stepped where the neighbouring widths differ
+    for k, net in enumerate(strip.nodes):
+        left = devices[k - 1] if k > 0 else None
+        right = devices[k] if k < last else None
+        xa = x0 + (strip.gates[k - 1] + left.length if left else 0.0)
+        xb = x0 + (strip.gates[k] if right else strip.length)
+        widths = [d.width for d in (left, right) if d]
+        width = max(widths + ([0.3] if strip.contacted[k] else []))
+        if strip.contacted[k] and max(widths) < 0.3:
+            centre = -max(widths) / 2
+            low, high = centre - 0.15, centre + 0.15
+        else:
+            low, high = -width, 0.0
+        ra, rb = xa, xb
+        for device, side in ((left, "left"), (right, "right")):
+            if device is None or (device.width >= width and high == 0.0):
+                continue
             if side == "left":
-                row.insert(0, [dummy.name])
+                ra = xa + STEP
+                box(ACTIV, xa, -device.width, ra, 0)
             else:
-                row.append([dummy.name])
-    mims = [d.name for d in by_name.values() if d.model == "cap_cmim"]
-    return Plan("tav_chains", lower, upper, mims, bottom_groups=bottom, mims_above=True, free=free,
-                weights={"SENSE": 2.0, "s_a": 2.0, "s_b": 2.0, "s_m": 2.0}, by_name=by_name)
+                rb = xb - STEP
+                box(ACTIV, rb, -device.width, xb, 0)
+        box(ACTIV, ra, low, rb, high)
+        if not strip.contacted[k]:
+            continue
+        cx = x0 + strip.contact_x(k)
+        bottoms = contact_bottoms(low, high)
+        for bottom in bottoms:
+            box(CONT, cx - 0.08, bottom, cx + 0.08, bottom + CUT)
+        top = bottoms[-1] + CUT + 0.05
+        box(METAL1, cx - 0.13, bottoms[0] - 0.05, cx + 0.13, top)
+        if net == rail_net:
+            box(METAL1, cx - 0.13, rail_y, cx + 0.13, bottoms[0])
+            terminals.append(Terminal(net, cx, top))
+            terminals[-1].kind = "supply"
+        elif net in outer:
+            box(METAL1, cx - 0.08, outer_y, cx + 0.08, bottoms[0])
+            terminals.append(Terminal(net, cx, outer_y))
+            terminals[-1].kind = "outer"
+        else:
+            terminals.append(Terminal(net, cx, top))
+            terminals[-1].kind = "diffusion"
+
+    # a dummy's gate goes to its source and so to the rail
+    if all(set(d.nets) == {rail_net} for d in devices):
+        cx = x0 + strip.contact_x(0)
+        box(METAL1, cx - 0.13, -0.3, cx + 0.13, 0.70)
+        box(METAL1, cx - 0.13, 0.30, x0 + strip.gates[0] + devices[0].length / 2 + 0.13, 0.70)
+        terminals = []
+    return terminals
+
+
+def draw_well_tap(canvas, x, fy, rail_y, substrate):
+    def box(layer, xa, ya, xb, yb):
+        canvas.box(layer, xa, fy(ya), xb, fy(yb))
+
+    box(ACTIV, x - 0.15, -0.7, x + 0.15, 0)
+    for bottom in (-0.63, -0.23):
+        box(CONT, x - 0.08, bottom, x + 0.08, bottom + CUT)
+    box(METAL1, x - 0.13, rail_y, x + 0.13, 0.0)
+    if substrate:
+        box(PSD, x - 0.25, -0.8, x + 0.25, 0.1)
+        box(SUBSTRATE, x - 0.15, -0.7, x + 0.15, 0)
+
+
+def via_stack(canvas, x, y, low, high):
+    """Vias from Metal(low) up to Metal(high) at one point, with their pads."""
+    cuts = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+    metals = {2: METAL2, 3: METAL3, 4: METAL4}
+    for level in range(low, high):
+        canvas.square(cuts[level], x, y, VIA)
+        if level + 1 in metals and level + 1 < high:
+            canvas.box(metals[level + 1], x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+
+
+class Chains:
+    """Reference inverters on both sides of a compact sensed block, in one NMOS row and one PMOS row."""
+
+    def __init__(self):
+        self.ports, devices = read_cell("tav_chains")
+        self.by_name = {d.name: d for d in devices}
+        by_name = self.by_name
+        self.mim = next(d for d in devices if d.model == "cap_cmim")
+        nets = {}
+        for d in devices:
+            for net in d.nets[:3]:
+                nets.setdefault(net, set()).add(d.name)
+
+        # inner nodes of series devices carry no contact
+        self.bare = {"s_q2", "s_qm", "s_fm", "s_ps", "s_pb"}
+        self.outer = {"s_pa"}
+
+        # sensed strips
+        self.nmos = {
+            "A": ["SENSE", "XSM18", "VSS", "XSM3", "s_a"],
+            "B": ["VSS", "XSM13", "s_q2", "XSM12", "s_qm", "XSM11", "s_m", "XSM14", "s_fm", "XSM15", "VSS",
+                  "XSM7", "s_b"],
+        }
+        self.pmos = {
+            "X": ["VS", "XSM5", "s_pa"],
+            "D": ["s_a", "XSM6", "s_pa", "XSM4", "VS", "XSM10", "s_m"],
+            "C": ["SENSE", "XSM17", "s_ps", "XSM16", "VS", "XSM8", "s_pb", "XSM9", "s_b"],
+        }
+        listed = {n for s in list(self.nmos.values()) + list(self.pmos.values()) for n in s[1::2]}
+
+        # inverters: the reference stages in the order of the edge, and the clock complement
+        self.inverters = []
+        for device in devices:
+            if device.name.startswith("XR") and not device.is_pmos:
+                pmos = next(d for d in devices if d.is_pmos and d.nets[0] == device.nets[0] and d.name.startswith("XR"))
+                self.inverters.append((pmos.name, device.name))
+        clock = ("XSM1", "XSM2")
+        listed |= set(clock) | {n for pair in self.inverters for n in pair} | {self.mim.name}
+        missing = set(by_name) - listed
+        if missing:
+            sys.exit(f"draw: tav_chains leaves out {sorted(missing)}")
+        half = len(self.inverters) // 2
+        self.left = self.inverters[:half] + [clock]
+        self.right = self.inverters[half:]
+
+        # dummies copy the outer reference devices with every terminal on the rail
+        for pair, side in ((self.inverters[0], "left"), (self.inverters[-1], "right")):
+            for name in pair:
+                model = by_name[name]
+                rail = model.nets[3]
+                by_name[f"{name}_dummy_{side}"] = Device(f"{name}_dummy_{side}", [rail] * 4, model.model,
+                                                         model.width, model.length)
+
+    def strip(self, sequence):
+        return Strip(sequence, self.by_name, self.bare)
+
+    def inverter_strips(self, pair):
+        pmos, nmos = (self.by_name[n] for n in pair)
+        upper = self.strip([pmos.nets[2], pmos.name, pmos.nets[0]])
+        lower = self.strip([nmos.nets[2], nmos.name, nmos.nets[0]])
+        return upper, lower
+
+    def block_options(self):
+        """Every order and mirroring of the sensed strips, with the PMOS row shifted against the NMOS row."""
+        def variants(names, rows):
+            for order in itertools.permutations(names):
+                for flips in itertools.product((False, True), repeat=len(order)):
+                    strips = []
+                    for name, flip in zip(order, flips):
+                        strip = self.strip(rows[name])
+                        strips.append(strip.mirrored() if flip else strip)
+                    yield strips
+
+        def joined(strips):
+            # the XSM5 strip stays beside D, its s_pa contact next to the s_a contact of D
+            k = next(k for k, s in enumerate(strips) if "XSM5" in s.sequence)
+            own = strips[k]
+            if own.nodes[-1] == "s_pa":
+                return k + 1 < len(strips) and strips[k + 1].nodes[0] == "s_a"
+            return k > 0 and strips[k - 1].nodes[-1] == "s_a"
+
+        lower = list(variants(["A", "B"], self.nmos))
+        upper = [s for s in variants(["X", "D", "C"], self.pmos) if joined(s)]
+        return lower, upper
+
+    @staticmethod
+    def lay(strips, x0, gap=0.4):
+        xs = []
+        x = x0
+        for strip in strips:
+            xs.append(x)
+            x += strip.length + gap
+        return xs, x - gap
+
+    def block_cost(self, lower, upper, shift):
+        lower_xs, lower_end = self.lay(lower, 0.0)
+        upper_xs, upper_end = self.lay(upper, shift)
+        points = {}
+        for strips, xs in ((lower, lower_xs), (upper, upper_xs)):
+            for strip, x in zip(strips, xs):
+                for net, sx, kind in strip.sites(x):
+                    points.setdefault(net, []).append(sx)
+        weights = {"s_a": 1.0, "s_b": 1.0, "s_m": 1.0, "SENSE": 1.0, "CLKS": 0.2, "s_inb": 0.1, "VS": 0.3}
+        cost = 0.0
+        for net, weight in weights.items():
+            xs = points.get(net, [])
+            if net in ("CLKS", "s_inb"):
+                xs = xs + [min(lower_xs[0], upper_xs[0]) - 2.0]
+            if xs:
+                cost += weight * (max(xs) - min(xs))
+        cost += 0.05 * (max(lower_end, upper_end) - min(0.0, shift))
+        return cost
+
+    def ordered(self, lower, upper, shift):
+        """True when the stubs from the two rows leave an order of tracks (no cycle of crossings)."""
+        lower_xs, lower_end = self.lay(lower, 0.0)
+        upper_xs, upper_end = self.lay(upper, shift)
+        skip = {"VSS", "VS"} | self.outer
+        below = [(n, x, k) for s, sx in zip(lower, lower_xs) for n, x, k in s.sites(sx) if n not in skip]
+        above = [(n, x, k) for s, sx in zip(upper, upper_xs) for n, x, k in s.sites(sx) if n not in skip]
+        half = {"gate": 0.13, "diffusion": 0.105}
+        edges = {}
+        for a, xa, ka in below:
+            for b, xb, kb in above:
+                if a != b and abs(xa - xb) < half[ka] + half[kb] + 0.18:
+                    edges.setdefault(a, set()).add(b)
+        state = {}
+
+        def cyclic(net):
+            state[net] = 1
+            for other in edges.get(net, ()):
+                if state.get(other) == 1 or (other not in state and cyclic(other)):
+                    return True
+            state[net] = 2
+            return False
+        return not any(net not in state and cyclic(net) for net in list(edges))
+
+    def place_block(self):
+        lower_options, upper_options = self.block_options()
+        scored = []
+        for lower in lower_options:
+            for upper in upper_options:
+                for step in range(-80, 81):
+                    shift = step * 0.05
+                    scored.append((self.block_cost(lower, upper, shift), id(lower), id(upper), lower, upper, shift))
+        scored.sort(key=lambda item: item[:3])
+        for cost, _, _, lower, upper, shift in scored:
+            if self.ordered(lower, upper, shift):
+                print(f"draw: tav_chains sensed block wire {cost:.1f} um after placement")
+                return lower, upper, shift
+        sys.exit("draw: no placement of the tav_chains block leaves a track order")
+
+    def draw(self):
+        layout = Layout("tav_chains")
+        canvas = layout.canvas
+        by_name = self.by_name
+
+        lower_block, upper_block, shift = self.place_block()
+        lower_depth = max(s.widest() for s in lower_block)
+        upper_depth = max([s.widest() for s in upper_block] + [by_name[p].width for p, n in self.inverters])
+        lower_rail = -lower_depth - 0.35 - RAIL / 2
+        upper_outer = -upper_depth - 0.35
+        upper_rail = upper_outer - 0.08 - 0.25 - RAIL / 2
+
+        # x of every column: taps, dummies and inverters on the left, the sensed block, inverters on the right
+        columns = []  # (kind, payload, x)
+        x = 0.3
+        columns.append(("tap", None, x))
+        x += 0.15 + 0.5
+        left_dummy = [f"{n}_dummy_left" for n in self.inverters[0]]
+        for pair in [left_dummy] + self.left:
+            upper, lower = self.inverter_strips(pair)
+            columns.append(("inverter", pair, x))
+            x += max(upper.length, lower.length) + 0.4
+        left_end = x - 0.4
+
+        # the VS well keeps the PWell width from the VDDA well
+        x = left_end + 0.62 + 1.8 + 0.62 + 0.15
+        block_tap_left = x
+        x += 0.15 + 0.6
+        block_x = x - min(0.0, shift)
+        lower_xs, lower_end = self.lay(lower_block, block_x)
+        upper_xs, upper_end = self.lay(upper_block, block_x + shift)
+        x = max(lower_end, upper_end) + 0.6 + 0.15
+        block_tap_right = x
+        x += 0.15 + 0.62 + 1.8 + 0.62
+        right_dummy = [f"{n}_dummy_right" for n in self.inverters[-1]]
+        right_start = x
+        for pair in self.right + [right_dummy]:
+            upper, lower = self.inverter_strips(pair)
+            columns.append(("inverter", pair, x))
+            x += max(upper.length, lower.length) + 0.4
+        right_end = x - 0.4
+        x = right_end + 0.5 + 0.15
+        columns.append(("tap", None, x))
+        cell_right = x + 0.15
+
+        # terminals of the sensed block, for the channel height
+        block_terminals = []
+        for strips, xs, row in ((lower_block, lower_xs, "lower"), (upper_block, upper_xs, "upper")):
+            for strip, sx in zip(strips, xs):
+                for net, tx, kind in strip.sites(sx):
+                    block_terminals.append((net, tx, kind, row))
+        inverter_sites = {}
+        for kind, pair, cx in columns:
+            if kind != "inverter":
+                continue
+            upper, lower = self.inverter_strips(pair)
+            for net, tx, site in upper.sites(cx) + lower.sites(cx):
+                inverter_sites.setdefault(net, set()).add(round(tx, 3))
+
+        height, tracks = self.channel(block_terminals, inverter_sites)
+        self.height = height
+
+        def lower_y(local):
+            return local
+
+        def upper_y(local):
+            return height - local
+
+        # rows
+        terminals = []
+        for strips, xs, fy, rail_net, rail in ((lower_block, lower_xs, lower_y, "VSS", lower_rail),
+                                                (upper_block, upper_xs, upper_y, "VS", upper_rail)):
+            for strip, sx in zip(strips, xs):
+                for t in draw_strip(canvas, strip, sx, fy, rail_net, rail, self.outer, upper_outer):
+                    t.row = "lower" if fy is lower_y else "upper"
+                    t.y = fy(t.y)
+                    terminals.append(t)
+        inverter_terminals = []
+        for kind, pair, cx in columns:
+            if kind != "inverter":
+                continue
+            upper, lower = self.inverter_strips(pair)
+            supply = by_name[pair[0]].nets[3]
+            for t in draw_strip(canvas, upper, cx, upper_y, supply, upper_rail):
+                t.row, t.y = "upper", upper_y(t.y)
+                inverter_terminals.append(t)
+            for t in draw_strip(canvas, lower, cx, lower_y, "VSS", lower_rail):
+                t.row, t.y = "lower", lower_y(t.y)
+                inverter_terminals.append(t)
+
+        # taps: substrate at both ends of the NMOS row and of the block, wells at the ends of each PMOS run
+        for tx in (columns[0][2], columns[-1][2], block_tap_left, block_tap_right):
+            draw_well_tap(canvas, tx, lower_y, lower_rail, substrate=True)
+        for tx in (columns[0][2], columns[-1][2], block_tap_left, block_tap_right):
+            draw_well_tap(canvas, tx, upper_y, upper_rail, substrate=False)
+
+        # rails
+        for xa, xb, y in ((0.0, cell_right, lower_y(lower_rail)),
+                          (0.0, left_end + 0.3, upper_y(upper_rail)),
+                          (block_tap_left - 0.3, block_tap_right + 0.3, upper_y(upper_rail)),
+                          (right_start - 0.3, cell_right, upper_y(upper_rail))):
+            canvas.box(METAL1, xa, y - RAIL / 2, xb, y + RAIL / 2)
+
+        # wells, p+ implant and thick oxide
+        well_top = upper_y(-max(upper_depth, 0.7) - 0.62)
+        well_bottom = upper_y(0.62)
+        block_left = block_tap_left - 0.15
+        block_right = block_tap_right + 0.15
+        for xa, xb in ((0.0 - 0.62 + 0.15, left_end + 0.62), (block_left - 0.62, block_right + 0.62),
+                       (right_start - 0.62, cell_right + 0.62 - 0.15)):
+            canvas.box(NWELL, xa, well_bottom, xb, well_top)
+        psd_low = upper_y(0.45)
+        psd_high = upper_y(-upper_depth - 0.45)
+        canvas.box(PSD, columns[0][2] + 0.45, psd_low, left_end + 0.25, psd_high)
+        canvas.box(PSD, block_tap_left + 0.45, psd_low, block_tap_right - 0.45, psd_high)
+        canvas.box(PSD, right_start - 0.25, psd_low, columns[-1][2] - 0.45, psd_high)
+        canvas.box(THICKGATEOX, block_left - 0.5, lower_y(-lower_depth - 0.6), block_right + 0.5,
+                   upper_y(-max(upper_depth, 0.7) - 0.5))
+
+        # inverters: input and output lines straight across the channel, each output to the next input
+        inputs = {}
+        outputs = {}
+        for t in inverter_terminals:
+            if t.kind == "gate":
+                inputs.setdefault(t.net, []).append(t)
+            else:
+                outputs.setdefault(t.net, []).append(t)
+        for net, pair in list(inputs.items()) + list(outputs.items()):
+            low = min(pair, key=lambda t: t.y)
+            high = max(pair, key=lambda t: t.y)
+            if low.row == high.row:
+                continue
+            canvas.box(METAL1, low.x - 0.08, low.y - 0.1, low.x + 0.08, high.y + 0.1)
+        middle = height / 2
+        for net in outputs:
+            if net in inputs and all(abs(a.x - b.x) < 3.0 for a in outputs[net] for b in inputs[net]):
+                xa = outputs[net][0].x
+                xb = inputs[net][0].x
+                canvas.box(METAL1, min(xa, xb) - 0.08, middle - 0.08, max(xa, xb) + 0.08, middle + 0.08)
+
+        # the reference edge crosses below the block on Metal3, clear of the rail
+        crossing = [n for n in outputs if n in inputs and not all(abs(a.x - b.x) < 3.0 for a in outputs[n]
+                                                                    for b in inputs[n])]
+        cross_y = lower_y(lower_rail) - RAIL / 2 - 0.45
+        for net in crossing:
+            start = min(outputs[net], key=lambda t: t.y)
+            end = min(inputs[net], key=lambda t: t.y)
+            for t in (start, end):
+                canvas.box(METAL1, t.x - 0.13, 0.30, t.x + 0.13, 0.70)
+                canvas.square(VIA1, t.x, 0.5, VIA)
+                canvas.box(METAL2, t.x - 0.12, cross_y - 0.15, t.x + 0.12, 0.65)
+                canvas.square(VIA2, t.x, cross_y, VIA)
+            canvas.box(METAL3, start.x - 0.15, cross_y - WIRE / 2, end.x + 0.15, cross_y + WIRE / 2)
+
+        # VDDA joins its two wells on Metal2 above the VS rail
+        rail_y = upper_y(upper_rail)
+        for tx in (left_end, right_start):
+            canvas.square(VIA1, tx, rail_y, VIA)
+        canvas.box(METAL2, left_end - 0.15, rail_y - 0.15, right_start + 0.15, rail_y + 0.15)
+
+        # s_pa jumper of the PMOS row, between its active and the rail
+        for net in self.outer:
+            own = [t for t in terminals if t.net == net]
+            xa = min(t.x for t in own)
+            xb = max(t.x for t in own)
+            y = upper_y(upper_outer)
+            canvas.box(METAL1, xa - 0.08, y - 0.08, xb + 0.08, y + 0.08)
+
+        # channel tracks of the sensed block
+        routed = [t for t in terminals if t.kind in ("gate", "diffusion", "supply")]
+        clock = [t for t in inverter_terminals if t.net in tracks]
+        self.route(canvas, routed + clock, tracks)
+
+        # MIM over the block, its top plate dropped onto the s_m track
+        net_x = [p[0] for p in self.points["s_m"]]
+        stack_x = snap(sum(net_x) / len(net_x))
+        stack_y = tracks["s_m"][0]
+        mim = self.mim
+        mim_x = stack_x - mim.width - 1.6
+        mim_y = stack_y - mim.length / 2 + 1.3
+        top, bottom = draw_mim(canvas, mim_x, mim_y, mim.width, mim.length)
+        via_stack(canvas, stack_x, stack_y, 2 if self.layer(stack_y) == METAL2 else 3, 4)
+        canvas.box(METAL4, stack_x - 0.13, stack_y - 0.3, stack_x + 0.13, stack_y + 0.3)
+        ground = lower_y(lower_rail)
+        canvas.box(METAL4, bottom.x - 0.13, ground - 0.15, bottom.x + 0.13, bottom.y + 0.15)
+        via_stack(canvas, bottom.x, ground, 1, 4)
+
+        # ports
+        labels = {"VSS": (METAL1, lower_y(lower_rail), 0.5), "VS": (METAL1, rail_y, block_tap_left),
+                  "VDDA": (METAL2, rail_y, left_end)}
+        for net, (layer, y, lx) in labels.items():
+            pin, text = (METAL1_PIN, METAL1_TEXT) if layer == METAL1 else (METAL2_PIN, METAL2_TEXT)
+            canvas.box(pin, lx, y - 0.1, lx + 0.3, y + 0.1)
+            canvas.label(text, net, lx + 0.15, y)
+        for net in ("CLKS", "SENSE"):
+            y, xa, xb = tracks[net]
+            pin, text = (METAL2_PIN, METAL2_TEXT) if self.layer(y) == METAL2 else (METAL3_PIN, METAL3_TEXT)
+            canvas.box(pin, xa - 0.1, y - 0.1, xa + 0.2, y + 0.1)
+            canvas.label(text, net, xa + 0.05, y)
+        for net in ("CLK", "REF"):
+            line = next(t for t in inverter_terminals if t.net == net and t.row == "lower")
+            canvas.box(METAL1_PIN, line.x - 0.08, middle - 0.15, line.x + 0.08, middle + 0.15)
+            canvas.label(METAL1_TEXT, net, line.x, middle)
+        return layout
+
+    def channel(self, block_terminals, inverter_sites):
+        """Pick the channel height and a track for every net of the block, lowest wiring first."""
+        nets = sorted({net for net, x, kind, row in block_terminals if net != "VSS" and net not in self.outer})
+        points = {net: [(x, kind, row) for n, x, kind, row in block_terminals if n == net] for net in nets}
+
+        # the VS gate takes its supply from the nearest VS contact of the PMOS row
+        gates = [p for p in points.get("VS", []) if p[2] == "lower"]
+        supply = [p for p in points.get("VS", []) if p[2] == "upper" and p[1] == "diffusion"]
+        points["VS"] = gates + [min(supply, key=lambda p: min(abs(p[0] - g[0]) for g in gates))] if gates else []
+
+        # the clock and its complement reach the inverter lines
+        for net in points:
+            for x in sorted(inverter_sites.get(net, ())):
+                if not any(abs(x - p[0]) < 1e-3 for p in points[net] if p[1] == "line"):
+                    points[net].append((x, "line", "both"))
+        points = {net: p for net, p in points.items() if len(p) > 1 or net == "SENSE"}
+        nets = sorted(points)
+        spans = {net: (min(p[0] for p in points[net]), max(p[0] for p in points[net])) for net in nets}
+        self.points = points
+
+        best = None
+        first = None
+        for k in range(0, 40):
+            height = snap(1.3 + k * 0.1)
+            if first is not None and height > first + 1.0:
+                break
+            ys = [snap(0.45 + j * CHANNEL_PITCH) for j in range(20)]
+            ys = [y for y in ys if y <= height - 0.45 + 1e-6]
+            shapes = {(net, y): list(self.shapes(points[net], y, height)) for net in nets for y in ys}
+            clear = {}
+
+            def apart(a, ya, b, yb):
+                key = (a, ya, b, yb)
+                if key not in clear:
+                    clear[key] = not any(conflict(p, q) for p in shapes[(a, ya)] for q in shapes[(b, yb)])
+                return clear[key]
+
+            for order in itertools.permutations(nets):
+                chosen = {}
+                for net in order:
+                    low, high = spans[net]
+                    for y in ys:
+                        if any(chosen[o] == y and not (low - spans[o][1] > 1.0 or spans[o][0] - high > 1.0)
+                               for o in chosen):
+                            continue
+                        if all(apart(net, y, o, chosen[o]) for o in chosen):
+                            chosen[net] = y
+                            break
+                    else:
+                        break
+                if len(chosen) < len(nets):
+                    continue
+                cost = 2.0 * height
+                for net, y in chosen.items():
+                    weight = 1.0 if net.startswith("s_") or net == "SENSE" else 0.3
+                    for x, kind, row in points[net]:
+                        if row == "lower":
+                            cost += weight * max(0.0, y - 0.7)
+                        elif row == "upper":
+                            cost += weight * max(0.0, height - 0.7 - y)
+                if best is None or cost < best[0]:
+                    best = (cost, height, dict(chosen))
+                    first = height if first is None else first
+        if best is None:
+            sys.exit("draw: no channel fits the tav_chains block")
+        cost, height, chosen = best
+        print(f"draw: tav_chains channel {height:.2f} um, {len(set(chosen.values()))} tracks")
+        return height, {net: (y,) + spans[net] for net, y in chosen.items()}
+
+    @staticmethod
+    def shapes(points, track, height):
+        """Metal1 of one net in the channel, as (x, half width, bottom, top)."""
+        for x, kind, row in points:
+            yield x, 0.105, track - 0.145, track + 0.145
+            if row == "lower":
+                if kind == "gate":
+                    yield x, 0.13, 0.30, 0.70
+                yield x, 0.105, 0.0, track
+            elif row == "upper":
+                if kind == "gate":
+                    yield x, 0.13, height - 0.70, height - 0.30
+                yield x, 0.105, track, height
+            else:
+                yield x, 0.13, 0.30, 0.70
+                yield x, 0.13, height - 0.70, height - 0.30
+                yield x, 0.08, 0.0, height
+
+    def route(self, canvas, terminals, tracks):
+        reached = {}
+        for t in terminals:
+            if t.net not in tracks or not any(abs(t.x - p[0]) < 1e-3 for p in self.points[t.net]):
+                continue
+            y = tracks[t.net][0]
+            if t.row == "lower":
+                canvas.box(METAL1, t.x - 0.105, t.y - 0.05, t.x + 0.105, max(y + 0.145, t.y))
+            else:
+                canvas.box(METAL1, t.x - 0.105, min(y - 0.145, t.y), t.x + 0.105, t.y + 0.05)
+            reached.setdefault(t.net, set()).add(round(t.x, 3))
+        for net, xs in reached.items():
+            y = tracks[net][0]
+            group = []
+            for x in sorted(xs) + [None]:
+                if group and (x is None or x - group[-1] > 0.45):
+                    canvas.box(METAL1, group[0] - 0.105, y - 0.145, group[-1] + 0.105, y + 0.145)
+                    canvas.square(VIA1, group[0], y, VIA)
+                    if self.layer(y) == METAL3:
+                        canvas.box(METAL2, group[0] - 0.3, y - 0.13, group[0] + 0.3, y + 0.13)
+                        canvas.square(VIA2, group[0], y, VIA)
+                    group = []
+                if x is not None:
+                    group.append(x)
+        for net, (y, low, high) in tracks.items():
+            xa, xb = low - 0.15, max(high + 0.15, low + 0.6)
+            canvas.box(self.layer(y), xa, y - 0.12, xb, y + 0.12)
+
+    @staticmethod
+    def layer(y):
+        """Tracks alternate between Metal2 and Metal3, so that neighbours on one layer stand a pitch apart."""
+        return METAL2 if round((y - 0.45) / CHANNEL_PITCH) % 2 == 0 else METAL3
+
+
+def conflict(a, b):
+    xa, ha, a0, a1 = a
+    xb, hb, b0, b1 = b
+    return abs(xa - xb) < ha + hb + 0.18 - 1e-6 and a0 < b1 + 0.18 - 1e-6 and b0 < a1 + 0.18 - 1e-6
+
+
+def chains():
+    return Chains().draw()
 
 
 def write(layout):
