@@ -795,7 +795,7 @@ RAIL = 0.6             # supply rail width
 
 def reach(length):
     """Gate edge to contact centre; every strap then clears the next gate pad by the Metal1 space."""
-    return snap(max(0.24, 0.44 - length / 2))
+    return snap(max(0.3, 0.44 - length / 2))
 
 
 class Strip:
@@ -953,7 +953,7 @@ def via_stack(canvas, x, y, low, high):
     for level in range(low, high):
         canvas.square(cuts[level], x, y, VIA)
         if level + 1 in metals and level + 1 < high:
-            canvas.box(metals[level + 1], x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+            canvas.box(metals[level + 1], x - 0.3, y - 0.13, x + 0.3, y + 0.13)
 
 
 class Chains:
@@ -1069,44 +1069,64 @@ class Chains:
         cost += 0.05 * (max(lower_end, upper_end) - min(0.0, shift))
         return cost
 
-    def ordered(self, lower, upper, shift):
-        """True when the stubs from the two rows leave an order of tracks (no cycle of crossings)."""
+    def levels(self, lower, upper, shift):
+        """Tracks that the crossings of the two rows force one above another, or None for a cycle."""
         lower_xs, lower_end = self.lay(lower, 0.0)
         upper_xs, upper_end = self.lay(upper, shift)
-        skip = {"VSS", "VS"} | self.outer
+        skip = {"VSS"} | self.outer
         below = [(n, x, k) for s, sx in zip(lower, lower_xs) for n, x, k in s.sites(sx) if n not in skip]
         above = [(n, x, k) for s, sx in zip(upper, upper_xs) for n, x, k in s.sites(sx) if n not in skip]
+
+        # the VS gate reaches only the nearest VS contact
+        gates = [x for n, x, k in below if n == "VS"]
+        supply = [(n, x, k) for n, x, k in above if n == "VS"]
+        above = [p for p in above if p[0] != "VS"]
+        if gates and supply:
+            above.append(min(supply, key=lambda p: min(abs(p[1] - g) for g in gates)))
         half = {"gate": 0.13, "diffusion": 0.105}
         edges = {}
         for a, xa, ka in below:
             for b, xb, kb in above:
                 if a != b and abs(xa - xb) < half[ka] + half[kb] + 0.18:
                     edges.setdefault(a, set()).add(b)
-        state = {}
+        depth = {}
+        visiting = set()
 
-        def cyclic(net):
-            state[net] = 1
-            for other in edges.get(net, ()):
-                if state.get(other) == 1 or (other not in state and cyclic(other)):
-                    return True
-            state[net] = 2
-            return False
-        return not any(net not in state and cyclic(net) for net in list(edges))
+        def longest(net):
+            if net in depth:
+                return depth[net]
+            if net in visiting:
+                raise ValueError
+            visiting.add(net)
+            depth[net] = 1 + max([longest(o) for o in edges.get(net, ())] + [0])
+            visiting.discard(net)
+            return depth[net]
+        try:
+            return max([longest(net) for net in edges] + [1])
+        except ValueError:
+            return None
 
     def place_block(self):
         lower_options, upper_options = self.block_options()
-        scored = []
+        best = None
         for lower in lower_options:
             for upper in upper_options:
                 for step in range(-80, 81):
                     shift = step * 0.05
-                    scored.append((self.block_cost(lower, upper, shift), id(lower), id(upper), lower, upper, shift))
-        scored.sort(key=lambda item: item[:3])
-        for cost, _, _, lower, upper, shift in scored:
-            if self.ordered(lower, upper, shift):
-                print(f"draw: tav_chains sensed block wire {cost:.1f} um after placement")
-                return lower, upper, shift
-        sys.exit("draw: no placement of the tav_chains block leaves a track order")
+                    cost = self.block_cost(lower, upper, shift)
+                    if best is not None and cost > best[0]:
+                        continue
+                    levels = self.levels(lower, upper, shift)
+                    if levels is None:
+                        continue
+                    cost += 4.5 * levels
+                    if best is None or cost < best[0]:
+                        best = (cost, lower, upper, shift)
+        if best is None:
+            sys.exit("draw: no placement of the tav_chains block leaves a track order")
+        cost, lower, upper, shift = best
+        print(f"draw: tav_chains sensed block wire {cost:.1f} um after placement")
+        return lower, upper, shift
 
     def draw(self):
         layout = Layout("tav_chains")
@@ -1290,7 +1310,7 @@ class Chains:
         mim_y = stack_y - mim.length / 2 + 1.3
         top, bottom = draw_mim(canvas, mim_x, mim_y, mim.width, mim.length)
         via_stack(canvas, stack_x, stack_y, 2 if self.layer(stack_y) == METAL2 else 3, 4)
-        canvas.box(METAL4, stack_x - 0.13, stack_y - 0.3, stack_x + 0.13, stack_y + 0.3)
+        canvas.box(METAL4, stack_x - 0.3, stack_y - 0.13, stack_x + 0.3, stack_y + 0.13)
         ground = lower_y(lower_rail)
         canvas.box(METAL4, bottom.x - 0.13, ground - 0.15, bottom.x + 0.13, bottom.y + 0.15)
         via_stack(canvas, bottom.x, ground, 1, 4)
@@ -1365,14 +1385,7 @@ class Chains:
                         break
                 if len(chosen) < len(nets):
                     continue
-                cost = 2.0 * height
-                for net, y in chosen.items():
-                    weight = 1.0 if net.startswith("s_") or net == "SENSE" else 0.3
-                    for x, kind, row in points[net]:
-                        if row == "lower":
-                            cost += weight * max(0.0, y - 0.7)
-                        elif row == "upper":
-                            cost += weight * max(0.0, height - 0.7 - y)
+                cost = self.coupling(points, chosen, spans, height)
                 if best is None or cost < best[0]:
                     best = (cost, height, dict(chosen))
                     first = height if first is None else first
@@ -1381,6 +1394,36 @@ class Chains:
         cost, height, chosen = best
         print(f"draw: tav_chains channel {height:.2f} um, {len(set(chosen.values()))} tracks")
         return height, {net: (y,) + spans[net] for net, y in chosen.items()}
+
+    @staticmethod
+    def coupling(points, chosen, spans, height):
+        """Charge that the channel wiring is expected to cost a step, in fC."""
+        sensed = {"s_a", "s_b", "s_m", "SENSE"}
+        cost = 0.0
+        stubs = []
+        for net, y in chosen.items():
+            weight = 3.3 if net in sensed else 0.5
+            for x, kind, row in points[net]:
+                if row == "lower":
+                    stubs.append((net, x, 0.0, y))
+                elif row == "upper":
+                    stubs.append((net, x, y, height))
+            cost += weight * 0.074 * (spans[net][1] - spans[net][0])
+        for net, x, low, high in stubs:
+            cost += (3.3 if net in sensed else 0.5) * 0.087 * (high - low)
+
+        # neighbouring stubs and tracks of two sensed nets swing against each other
+        for k, (net, x, low, high) in enumerate(stubs):
+            for other, ox, olow, ohigh in stubs[k + 1:]:
+                if net != other and net in sensed and other in sensed and abs(x - ox) < 0.8:
+                    cost += 11.0 * 0.10 * max(0.0, min(high, ohigh) - max(low, olow))
+        nets = sorted(chosen)
+        for k, net in enumerate(nets):
+            for other in nets[k + 1:]:
+                if net in sensed and other in sensed and abs(chosen[net] - chosen[other]) < 1.01:
+                    overlap = min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0])
+                    cost += 11.0 * 0.05 * max(0.0, overlap)
+        return cost
 
     @staticmethod
     def shapes(points, track, height):
@@ -1410,20 +1453,30 @@ class Chains:
                 canvas.box(METAL1, t.x - 0.105, t.y - 0.05, t.x + 0.105, max(y + 0.145, t.y))
             else:
                 canvas.box(METAL1, t.x - 0.105, min(y - 0.145, t.y), t.x + 0.105, t.y + 0.05)
-            reached.setdefault(t.net, set()).add(round(t.x, 3))
-        for net, xs in reached.items():
+            reached.setdefault(t.net, []).append(t)
+        for net, own in reached.items():
             y = tracks[net][0]
             group = []
-            for x in sorted(xs) + [None]:
-                if group and (x is None or x - group[-1] > 0.45):
-                    canvas.box(METAL1, group[0] - 0.105, y - 0.145, group[-1] + 0.105, y + 0.145)
-                    canvas.square(VIA1, group[0], y, VIA)
+            for t in sorted(own, key=lambda t: t.x) + [None]:
+                if group and (t is None or t.x - group[-1].x > 0.45):
+                    low, high = y - 0.145, y + 0.145
+
+                    # a join close to a pad is filled down to it, so that no notch is left
+                    if len(group) > 1:
+                        for member in group:
+                            if member.row == "lower" and low - member.y < 0.2:
+                                low = min(low, member.y - 0.2)
+                            if member.row == "upper" and member.y - high < 0.2:
+                                high = max(high, member.y + 0.2)
+                    xa, xb = group[0].x, group[-1].x
+                    canvas.box(METAL1, xa - 0.105, low, xb + 0.105, high)
+                    canvas.square(VIA1, xa, y, VIA)
                     if self.layer(y) == METAL3:
-                        canvas.box(METAL2, group[0] - 0.3, y - 0.13, group[0] + 0.3, y + 0.13)
-                        canvas.square(VIA2, group[0], y, VIA)
+                        canvas.box(METAL2, xa - 0.3, y - 0.13, xa + 0.3, y + 0.13)
+                        canvas.square(VIA2, xa, y, VIA)
                     group = []
-                if x is not None:
-                    group.append(x)
+                if t is not None:
+                    group.append(t)
         for net, (y, low, high) in tracks.items():
             xa, xb = low - 0.15, max(high + 0.15, low + 0.6)
             canvas.box(self.layer(y), xa, y - 0.12, xb, y + 0.12)
