@@ -774,13 +774,18 @@ def mutex():
     shared_lower = [d.name for d in devices if d.is_mos and not d.is_pmos and d.name not in paired]
     shared_upper = [d.name for d in devices if d.is_mos and d.is_pmos and d.name not in paired]
 
-    # shared block on the left, then a tap, the sense side, a tap on the axis and the reference side
+    # the sense side, a tap on the axis, the reference side, a tap and the shared block
+    # The shared block sits beside the reference side, because the reference edge sets DONE.
     sense_lower, sense_upper = list(sense_lower), list(sense_upper)
     reference_lower, reference_upper = [], []
-    lower = [list(shared_lower), [TAP], sense_lower, [TAP], reference_lower]
-    upper = [list(shared_upper), [TAP], sense_upper, [TAP], reference_upper]
+    lower = [sense_lower, [TAP], reference_lower, [TAP], list(shared_lower)]
+    upper = [sense_upper, [TAP], reference_upper, [TAP], list(shared_upper)]
     links = [(sense_lower, reference_lower, pairs), (sense_upper, reference_upper, pairs)]
-    return Plan("tav_mutex", lower, upper, tap_every=16.0, links=links).draw()
+
+    # the done path weighs most
+    weights = {"rreq": 6.0, "rb": 6.0, "o2": 5.0, "g2": 5.0, "doneb": 4.0, "donei": 4.0, "donei2": 3.0,
+               "n5": 3.0, "o1": 2.0, "g1": 2.0, "sreq": 2.0, "DONE": 2.0}
+    return Plan("tav_mutex", lower, upper, tap_every=16.0, links=links, weights=weights).draw()
 
 
 # chains, drawn compact
