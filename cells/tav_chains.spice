@@ -25,7 +25,7 @@ XSM9 s_b s_a s_pb VS sg13_hv_pmos w=0.3u l=0.4u
 
 * charge the MIM node in the reset phase
 XSM10 s_m s_b VS VS sg13_hv_pmos w=0.4u l=0.4u  $ 21 kOhm at 1.6 V (switch table), 0.5 ns with the MIM, settled in the reset phase
-XSC1 s_m VSS cap_cmim w=4.0u l=4.0u  $ 24.6 fF, nearly 60 percent of the step charge
+XSC1 s_m VSS cap_cmim w=4.0u l=3.2u  $ 19.8 fF, sized against the extracted wiring so that the LSB at 3.3 V stays under 30 mV at fast
 
 * discharge it through a limiter
 * Both paths to VSS have a footer on CLKS, which opens before b falls, so the MIM node never sees

@@ -1417,17 +1417,24 @@ class Chains:
         for net, x, low, high in stubs:
             cost += (3.3 if net in sensed else 0.5) * 0.087 * (high - low)
 
-        # neighbouring stubs and tracks of two sensed nets swing against each other
+        # neighbouring stubs and tracks of two sensed nets swing against each other, and the clocks
+        # swing against the sensed nets
+        def weight(net, other):
+            if net in sensed and other in sensed:
+                return 11.0
+            if net in sensed or other in sensed:
+                return 5.0
+            return 0.0
         for k, (net, x, low, high) in enumerate(stubs):
             for other, ox, olow, ohigh in stubs[k + 1:]:
-                if net != other and net in sensed and other in sensed and abs(x - ox) < 0.8:
-                    cost += 11.0 * 0.10 * max(0.0, min(high, ohigh) - max(low, olow))
+                if net != other and abs(x - ox) < 0.8:
+                    cost += weight(net, other) * 0.10 * max(0.0, min(high, ohigh) - max(low, olow))
         nets = sorted(chosen)
         for k, net in enumerate(nets):
             for other in nets[k + 1:]:
-                if net in sensed and other in sensed and abs(chosen[net] - chosen[other]) < 1.01:
+                if abs(chosen[net] - chosen[other]) < 1.01:
                     overlap = min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0])
-                    cost += 11.0 * 0.05 * max(0.0, overlap)
+                    cost += weight(net, other) * 0.05 * max(0.0, overlap)
         return cost
 
     @staticmethod
