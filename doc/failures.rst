@@ -240,11 +240,47 @@ the NMOS, so that their wells do not alternate along the row, and the MIM capaci
 row, over the middle of the wiring of its node. The edge of tav_lshift became 2.9 ns and the step charge
 212 fC (216 fC at slow).
 
-The step charge still misses the 186 fC that a 30 mV step on the 6.2 pF capacitor allows, because
-the interleaved reference stages lengthen every sensed track (about 28 fF of wiring on the nodes
-that VS charges). The sensed chain needs its MIM load resized against the extracted netlist. The
-done delay of tav_mutex, with its requests 2 ns apart, is 1.70 ns at slow against 0.87 ns on the
-schematic.
+That step charge still missed the 186 fC that a 30 mV step on the 6.2 pF capacitor allows,
+because the interleaved reference stages lengthened every sensed track (about 28 fF of wiring on
+the nodes that VS charges).
+
+Compact sensed block of tav_chains
+----------------------------------
+
+The sensed devices of tav_chains are now drawn as one block between the reference inverters
+(three on each side, the clock complement beside the block). Devices in series share their
+diffusion, so the inner nodes (s_pb, s_ps, s_qm, s_q2, s_fm) carry no contact and almost no
+wiring, and s_pa is a short Metal1 jumper beside the VS rail. The other sensed nets run on tracks
+in a single channel between the NMOS and PMOS rows, alternating between Metal2 and Metal3. The MIM
+sits over the block, on a via stack from the s_m track. The reference chain crosses below the block
+on Metal3.
+
+Removing the wiring capacitors of one net at a time from the extracted netlist showed that a
+femtofarad between two sensed nets costs about 11 fC a step, against about 3.5 fC to a supply. The
+placement and the track order therefore weigh the coupling between sensed nets, and between sensed
+nets and the clocks, above plain length. The extracted wiring on the nodes that VS charges is now
+about 12 fF in all.
+
+=============================  ===========
+net                            wiring (fF)
+=============================  ===========
+s_a                            3.2
+s_b                            3.5
+s_m                            3.8
+SENSE                          3.2
+s_pa                           0.6
+s_pb, s_ps, s_qm, s_q2, s_fm   under 0.05
+=============================  ===========
+
+Each figure counts the coupling to the other sensed nets too. With the 24.6 fF MIM load the step
+charge was 175 / 180 / 185 fC (fast, tt, slow), but the discharge bench gave an LSB at 3.3 V of
+28.9 mV at tt and 31.2 mV at fast. The MIM load is now 19.8 fF (4.0 by 3.2 um), which gives
+161 / 163 / 167 fC.
+
+The done delay of tav_mutex is 0.86 / 1.50 / 0.58 ns (tt, slow, fast) with its shared block placed
+beside the reference side, whose edge sets DONE. Slow still misses the 1 ns row. Removing each net's
+wiring at slow showed rb, rreq, o2 and g2 costing 0.24 to 0.34 ns each, and 0.67 ns with no wiring
+at all, so the mutex needs the same compact drawing as the chains.
 
 Input offset of tav_mutex at the slow corner
 --------------------------------------------
