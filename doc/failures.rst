@@ -378,3 +378,16 @@ resistors or wire caps on every stack node, KLU, gmin and trapezoidal integratio
 left it. Its device is not found. At those stops floating stack nodes sit past the rails (NS1 and
 NC1 in tav_maxsel at -0.21 V, n5 of the done gate in tav_mutex at -0.19 V, the keeper node k1 at
 0.21 V above VDDA) while an edge arrives at tav_mutex.
+
+Calibrated error at fast with the drawn chains
+----------------------------------------------
+
+The CI run of this tree (2797 s wall, 311 CPU-minutes on 8 cores) read 3.3 V as 3.1986 V at fast,
+101.4 mV low against the 100 mV of err_all, while tt read within 20 mV. With tav_chains extracted
+and its MIM load cut to 19.8 fF, k at fast is 9.2 percent above k_typ (0.00865 against 0.00792),
+against 9.8 percent in the first cut. About 77 mV of the error at 3.3 V comes from that ratio and
+the rest is the rounding of one code. The extracted wiring and the MOS charge do not follow the
+cap corner while both MIM capacitors do, so a larger MIM share of the step charge, not a smaller
+one, is the way to a flatter k across corners. The 30 point samples also read no value in 24
+cases, because the extracted loop steps at about 13 ns and the bench's conversion windows were
+sized for 11 ns.
