@@ -51,26 +51,3 @@ SWEEP_RUN := build/signoff/tavsense.sim.sweep/spec/sweep/tt
 sim: all
 	signoff sim signoff/tavsense.toml sweep --corner tt; status=$$?; \
 	grep -h ': input ' $(SWEEP_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status
-
-# Run each block's shortest bench at the crossing corners, outside CI
-.PHONY: crossings
-crossings:
-	sh scripts/crossings.sh
-
-# Draw the core's cells into build/gds
-.PHONY: layout
-layout:
-	$(or $(PYTHON),python3) layout/draw.py
-
-# Run the sweep with 20 more readings at 2.5 V on both sources, outside CI (about four CPU-hours)
-SWEEP_LONG_RUN := build/signoff/tavsense.sim.sweep_long/spec/sweep_long/tt
-
-.PHONY: sweep-long
-sweep-long: all
-	signoff sim signoff/tavsense.toml sweep_long --corner tt; status=$$?; \
-	grep -hE ': input |selector: |VMAX short' $(SWEEP_LONG_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status
-
-# Run the recalibration drift bench at every corner, outside CI (about 40 CPU-minutes a corner)
-.PHONY: drift
-drift: all
-	for corner in tt slow fast; do signoff sim signoff/tavsense.toml drift --corner $$corner || exit 1; done

@@ -20,10 +20,9 @@ XBRUN_LOW run_low off vddl 0 sg13g2_buf_1
 XBCONV_LOW conv_low off vddl 0 sg13g2_buf_1
 XBSS_LOW samp_store_low off vddl 0 sg13g2_buf_1
 XBSC_LOW samp_cal_low off vddl 0 sg13g2_buf_1
-XBSEL_LOW select_low off vddl 0 sg13g2_buf_1
 
 * low copy, loaded by the logic's input buffers
-XLOW vstore_low vcal_low vdd12_low 0 en_low run_low conv_low samp_store_low samp_cal_low select_low tick_low win_low tav_top
+XLOW vstore_low vcal_low vdd12_low 0 en_low run_low conv_low samp_store_low samp_cal_low tick_low win_low tav_top
 XBTICK_LOW tick_low_l tick_low vddl 0 sg13g2_buf_1
 XBWIN_LOW win_low_l win_low vddl 0 sg13g2_buf_1
 
@@ -40,10 +39,9 @@ XBRUN_HIGH run_high off vddl 0 sg13g2_buf_1
 XBCONV_HIGH conv_high off vddl 0 sg13g2_buf_1
 XBSS_HIGH samp_store_high off vddl 0 sg13g2_buf_1
 XBSC_HIGH samp_cal_high off vddl 0 sg13g2_buf_1
-XBSEL_HIGH select_high off vddl 0 sg13g2_buf_1
 
 * high copy
-XHIGH vstore_high vcal_high vdd12_high 0 en_high run_high conv_high samp_store_high samp_cal_high select_high tick_high win_high tav_top
+XHIGH vstore_high vcal_high vdd12_high 0 en_high run_high conv_high samp_store_high samp_cal_high tick_high win_high tav_top
 XBTICK_HIGH tick_high_l tick_high vddl 0 sg13g2_buf_1
 XBWIN_HIGH win_high_l win_high vddl 0 sg13g2_buf_1
 

@@ -5,22 +5,22 @@
 * schedule
 * Every interval is counted in loop steps at the longest step period of any corner,
 * so one deck serves all corners. A reading needs 3 ticks to synchronise the request,
-* 36 to select, sample and hold, and its raw code plus one to convert. Each tick budget below
+* 66 to sample and hold, and its raw code plus one to convert. Each tick budget below
 * covers the largest raw code that the corners allow at that input, and the
-* calibration budget covers 52 wake, select, sample and hold ticks and its raw code.
+* calibration budget covers 82 wake, sample and hold ticks and its raw code.
 .param step=20n
 .param move=50n settle=100n
-.param read1={20n + 170*step}
-.param read2={read1 + 190*step + move + settle}
-.param read3={read2 + 180*step + move + settle}
-.param read4={read3 + 150*step + move + settle}
-.param read5={read4 + 100*step + move + settle}
-.param read6={read5 + 80*step + move + settle}
-.param read7={read6 + 60*step + move + settle}
-.csparam stop={read7 + 60*step}
+.param read1={20n + 200*step}
+.param read2={read1 + 220*step + move + settle}
+.param read3={read2 + 210*step + move + settle}
+.param read4={read3 + 180*step + move + settle}
+.param read5={read4 + 130*step + move + settle}
+.param read6={read5 + 110*step + move + settle}
+.param read7={read6 + 90*step + move + settle}
+.csparam stop={read7 + 90*step}
 
-* raise VCAL with the storage node
-VCAL vcal_src 0 pwl 0 0 10n {vcal}
+* raise VCAL once VMAX has followed the storage node
+VCAL vcal_src 0 pwl 0 0 60n 0 70n {vcal}
 
 * step the storage node down after each reading
 VSTORE vstore_src 0 pwl 0 0 10n 3.3
@@ -30,9 +30,6 @@ VSTORE vstore_src 0 pwl 0 0 10n 3.3
 + {read5 - move - settle} 1.8 {read5 - settle} 1.6
 + {read6 - move - settle} 1.6 {read6 - settle} 1.0
 + {read7 - move - settle} 1.0 {read7 - settle} 0
-
-* hold RECAL low
-VRECAL recal_src 0 0
 
 * request a reading once the node has settled
 VSTART start_src 0 pwl 0 0
@@ -49,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(vddl) v(vstore_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
-+ v(vstore) v(vdd12) i(vdd12) v(xdut.xsel.gs) v(xdut.xsel.gc)
++ v(vstore) v(vdd12) i(vdd12)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 * Start the record once the rails are up, because the logic outputs sit at half
@@ -61,12 +58,8 @@ let v_store = v(vstore)
 let i_store = (v(vstore_src) - v(vstore)) / 1k
 let v_vdd12 = v(vdd12)
 let i_vdd12 = -i(vdd12)
-
-* name the gates of the selector's parallel PMOS
-let gs = v(xdut.xsel.gs)
-let gc = v(xdut.xsel.gc)
 wrdata sweep.dat v(vddl) v(vstore_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
-+ v_store i_store v_vdd12 i_vdd12 gs gc
++ v_store i_store v_vdd12 i_vdd12
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 .endc

@@ -2,14 +2,11 @@
 
 .include tb/tav_whole.spice
 
-* raise VCAL with the rails
+* raise VCAL first, because it is the higher source until the step
 VCAL vcal_src 0 pwl 0 0 10n {vcal}
 
 * hold the storage node low through calibration, then step it up
-VSTORE vstore_src 0 pwl 0 0 10n 1.6 3u 1.6 3.02u {3.3 + 0}
-
-* hold RECAL low
-VRECAL recal_src 0 0
+VSTORE vstore_src 0 pwl 0 0 60n 0 70n 1.6 3u 1.6 3.02u {3.3 + 0}
 
 * request the first reading
 VSTART start_src 0 pwl 0 0 4u 0 4.0002u {vdd} 4.02u {vdd} 4.0202u 0

@@ -2,48 +2,38 @@
 
 .subckt tav_chains CLKS CLK SENSE REF VS VDDA VSS
 * sensed chain on VS
-* Every stage on VS is switched so that its pull-up and pull-down never conduct together: each
-* stage is released by an earlier node and disabled by a later one. Sizes cite the typical
-* gm/ID, switch resistance and switched charge tables of the table generator.
 * complement the clock
 XSM1 s_inb CLKS VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XSM2 s_inb CLKS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* node a, first to fall on a rising clock
-* Its pull-up conducts only while the MIM node is low, so it is already off when CLKS pulls a down.
-* The keeper holds a at rest and is weakened by its gate on CLKS during the evaluate phase.
-XSM3 s_a CLKS VSS VSS sg13_hv_nmos w=1.2u l=0.45u  $ 65 uA from a 1.2 V gate (gm/ID), 30 times the keeper
-XSM4 s_pa s_m VS VS sg13_hv_pmos w=0.3u l=0.4u
-XSM5 s_pa CLKS VS VS sg13_hv_pmos w=0.3u l=4u  $ keeper, 1 uA at rest at 1.6 V and 2.2 uA against XSM3 at 3.3 V (gm/ID, L = 4 um)
-XSM6 s_a s_b s_pa VS sg13_hv_pmos w=0.3u l=0.4u
-
-* node b
-* SENSE opens the pull-up of b only until the edge has passed, so b falls without contention.
-XSM7 s_b s_inb VSS VSS sg13_hv_nmos w=0.6u l=0.45u  $ 33 uA, b falls early and the MIM node has the whole reset phase
-XSM8 s_pb SENSE VS VS sg13_hv_pmos w=0.3u l=0.4u
-XSM9 s_b s_a s_pb VS sg13_hv_pmos w=0.3u l=0.4u
-
-* charge the MIM node in the reset phase
-XSM10 s_m s_b VS VS sg13_hv_pmos w=0.4u l=0.4u  $ 21 kOhm at 1.6 V (switch table), 0.5 ns with the MIM, settled in the reset phase
-XSC1 s_m VSS cap_cmim w=4.0u l=3.2u  $ 19.8 fF, sized against the extracted wiring so that the LSB at 3.3 V stays under 30 mV at fast
-
-* discharge it through a limiter
-* Both paths to VSS have a footer on CLKS, which opens before b falls, so the MIM node never sees
-* its pull-up and pull-down on together.
-XSM11 s_m s_b s_qm VSS sg13_hv_nmos w=0.3u l=0.45u
-XSM12 s_qm CLKS s_q2 VSS sg13_hv_nmos w=1.5u l=0.45u  $ 3.2 kOhm at 1.2 V (switch table), well below the limiter
-XSM13 s_q2 VS VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ gate on VS, so the discharge current and the delay follow VS
-
-* finish the discharge once SENSE is up
-XSM14 s_m SENSE s_fm VSS sg13_hv_nmos w=0.3u l=0.45u
-XSM15 s_fm CLKS VSS VSS sg13_hv_nmos w=1u l=0.45u
-
-* drive SENSE
-* SENSE rises once the MIM node is a threshold below VS. Node a shuts the pull-up before the MIM
-* node rises again, so the slow MIM edge never drives a stage that conducts.
-XSM16 s_ps s_m VS VS sg13_hv_pmos w=0.3u l=0.4u
-XSM17 SENSE s_a s_ps VS sg13_hv_pmos w=0.3u l=0.4u
-XSM18 SENSE s_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* shift up onto VS without contention
+* Each pull-up stack is opened by a later node of the chain, so it is already off
+* when the opposite pull-down turns on, and the up-shifter draws no crowbar charge.
+XSM3 s_a CLKS VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XSM4 s_b s_inb VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XSM5 s_pa s_b VS VS sg13_hv_pmos w=0.3u l=0.4u
+XSM6 s_a s_n2 s_pa VS sg13_hv_pmos w=0.3u l=0.4u  $ held on until the edge has passed the MIM node
+XSM7 s_pb s_a VS VS sg13_hv_pmos w=0.3u l=0.4u
+XSM8 s_b s_n1 s_pb VS sg13_hv_pmos w=0.3u l=0.4u
+XSM9 s_a s_b VS VS sg13_hv_pmos w=0.3u l=4u  $ weak keeper, a floats high through sampling and idle
+* drive the step load
+XSM10 s_m s_b VS VS sg13_hv_pmos w=0.45u l=0.4u
+XSM11 s_m s_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XSC1 s_m VSS cap_cmim w=3.6u l=3.6u  $ 20 fF is half the step charge, so k is mostly a MIM ratio
+* restore the slow edge
+XSM12 s_n1 s_m VS VS sg13_hv_pmos w=0.3u l=1.0u  $ long channel limits crowbar on the slow MIM edge
+XSM13 s_n1 s_m VSS VSS sg13_hv_nmos w=0.3u l=1.0u
+XSM14 s_n2 s_n1 VS VS sg13_hv_pmos w=0.3u l=0.4u
+XSM15 s_n2 s_n1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XSM16 SENSE s_n2 VS VS sg13_hv_pmos w=0.6u l=0.4u
+XSM17 SENSE s_n2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* wire loads
+XSCW1 s_a VSS cparasitic c=0.5f
+XSCW2 s_b VSS cparasitic c=0.5f
+XSCW3 s_m VSS cparasitic c=0.5f
+XSCW4 s_n1 VSS cparasitic c=0.3f
+XSCW5 s_n2 VSS cparasitic c=0.3f
+XSCW6 SENSE VSS cparasitic c=1f
+XSCW7 s_inb VSS cparasitic c=0.5f
 
 * reference chain on VDDA
 * delay the edge
@@ -59,4 +49,11 @@ XRM9 r_n5 r_n4 VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u
 XRM10 r_n5 r_n4 VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 XRM11 REF r_n5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XRM12 REF r_n5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* wire loads
+XRCW1 r_n1 VSS cparasitic c=0.5f
+XRCW2 r_n2 VSS cparasitic c=0.5f
+XRCW3 r_n3 VSS cparasitic c=0.5f
+XRCW4 r_n4 VSS cparasitic c=0.5f
+XRCW5 r_n5 VSS cparasitic c=0.5f
+XRCW6 REF VSS cparasitic c=1f
 .ends

@@ -74,4 +74,12 @@ XM58 slv ck k3 VDDA sg13_lv_pmos w=0.15u l=0.13u  $ keeper on only while the sla
 XM59 slv ckb k4 VSS sg13_lv_nmos w=0.15u l=0.13u
 XM55 k4 WIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
+* wire loads
+XCW1 sb VSS cparasitic c=0.5f
+XCW2 rb VSS cparasitic c=0.5f
+XCW3 o1 VSS cparasitic c=0.5f
+XCW4 o2 VSS cparasitic c=0.5f
+XCW5 doneb VSS cparasitic c=0.5f
+XCW6 DONE VSS cparasitic c=2f
+XCW7 WIN VSS cparasitic c=1f
 .ends

@@ -3,29 +3,11 @@
 .subckt tav_sampler VSTORE VCAL VS GSP GSN GCP GCN VMAX VSS
 * storage switch
 XM1 VS GSN VSTORE VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XM2 VS GPS VSTORE VMAX sg13_hv_pmos w=28u l=0.4u ng=4  $ alone at 1.6 V when slow, (1k + R) Cs under 14 ns
+XM2 VS GSP VSTORE VMAX sg13_hv_pmos w=28u l=0.4u ng=4  $ alone at 1.6 V when slow, (1k + R) Cs under 14 ns
 
 * calibration switch
 XM3 VS GCN VCAL VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XM4 VS GPC VCAL VMAX sg13_hv_pmos w=28u l=0.4u ng=4
-
-* drive the storage PMOS gate: VMAX when off, ground when on, its own source in hold
-XM5 GSPB GSP VMAX VMAX sg13_hv_pmos w=0.3u l=0.4u
-XM6 GSPB GSP VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-XM7 GPS GSPB VMAX VMAX sg13_hv_pmos w=2u l=0.4u  $ lifts the wide switch gate in 2 ns; wider leaks the held gate into a lagging VMAX
-XM8 GPS GSN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XM9 HSS GSP VSTORE VMAX sg13_hv_pmos w=2u l=0.4u  $ tracks a 10 us source ramp from 0.5 V up
-XM10 GPS GSN HSS VMAX sg13_hv_pmos w=2u l=0.4u
-XC2 VSTORE GPS cap_cmim w=8.2u l=8.2u  $ 100 fF carries the gate along a ramp below 0.5 V, where nothing else can
-
-* drive the calibration PMOS gate
-XM11 GCPB GCP VMAX VMAX sg13_hv_pmos w=0.3u l=0.4u
-XM12 GCPB GCP VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-XM13 GPC GCPB VMAX VMAX sg13_hv_pmos w=2u l=0.4u
-XM14 GPC GCN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XM15 HSC GCP VCAL VMAX sg13_hv_pmos w=2u l=0.4u
-XM16 GPC GCN HSC VMAX sg13_hv_pmos w=2u l=0.4u
-XC3 VCAL GPC cap_cmim w=8.2u l=8.2u
+XM4 VS GCP VCAL VMAX sg13_hv_pmos w=28u l=0.4u ng=4
 
 * sampling capacitor
 XC1 VS VSS cap_cmim w=64.3u l=64.3u  $ 6.2 pF
@@ -36,8 +18,4 @@ XCP2 GSN VSS cparasitic c=3f
 XCP3 GSP VSS cparasitic c=3f
 XCP4 GCN VSS cparasitic c=3f
 XCP5 GCP VSS cparasitic c=3f
-XCP6 GPS VSS cparasitic c=3f
-XCP7 GPC VSS cparasitic c=3f
-XCP8 GSPB VSS cparasitic c=1f
-XCP9 GCPB VSS cparasitic c=1f
 .ends

@@ -1,9 +1,8 @@
 * tav_top
 
-.subckt tav_top VSTORE VCAL VDD12 VSS EN RUN CONV SAMP_STORE SAMP_CAL SELECT TICK WIN
+.subckt tav_top VSTORE VCAL VDD12 VSS EN RUN CONV SAMP_STORE SAMP_CAL TICK WIN
 * selector and switch drive
-XLSEL SELECT selh selhb VDD12 vmax VSS tav_lshift
-XSEL VSTORE VCAL vmax selh selhb VSS tav_maxsel
+XSEL VSTORE VCAL vmax VSS tav_maxsel
 XLSS SAMP_STORE gsn gsp VDD12 vmax VSS tav_lshift
 XLSC SAMP_CAL gcn gcp VDD12 vmax VSS tav_lshift
 

@@ -84,9 +84,7 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
    * - DR13
      - sampling time constant lines disagree
      - minor
-     - 32 sample ticks and a time constant of at most 14 ns. The loop steps at about 5.5 ns
-       while it only counts (typical sweep), against the 3 ns the plan assumed, so 32 ticks give
-       about 175 ns at typical and at least 10 time constants at every corner
+     - 64 sample ticks, at most 14 ns
      - sweep 1.6 V reading (run in CI at tt, slow and fast; code_1v6)
    * - DR14
      - idle current at the kit's upper leakage
@@ -102,29 +100,24 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - repeated readings near 2.5 V drain VMAX
      - serious
      - active selector strobed by SELECT
-     - startup bench droop copy, own row vmax_repeat: 39.4, 36.9 and 44.3 mV at tt, slow and
-       fast (signoff sim, limit 50); make sweep-long (20 readings at 2.5 V in the whole circuit)
-       is built and not run
+     - startup bench vmax_droop_mv, own row vmax_repeat (run, pending); sweep-long not built yet
    * - DR17
      - both switches turn on while VDD12 is absent
      - serious
      - hold-off in tav_lshift that needs only VMAX
-     - startup bench, VDD12 absent through the source ramps, ramped last and removed first:
-       largest switch current 0.54, 0.02 and 8.7 nA at tt, slow and fast (signoff sim, limit
-       10); backfeed bench part with VDD12 at 0 V
+     - backfeed bench part with VDD12 at 0 V (run); startup cases with VDD12 absent not built yet
    * - DR18
      - supply or temperature drift after calibration
      - serious
      - RECAL, measured drift of V_end and a recalibration rule
-     - drift bench (make drift, outside CI): err_recal_mv +55.7, +41.7 and -42.3 mV and
-       err_stale_mv -257, -242 and -300 mV at tt, slow and fast on the schematic; the own row
-       err_recal is pending until the bench fits the CI budget
+     - RECAL in tav_ctrl, make rtl-check (run); drift bench and race at both supplies and
+       temperatures not built yet (pending item recalibration)
    * - DR19
      - SELECT and the switch change on the same tick
      - serious
      - select phase of 2 ticks before every sample
      - make rtl-check counts the ticks from SELECT to each sample and checks that SELECT falls
-       with CONV; the sweep prints which parallel PMOS each reading used
+       with CONV (run); the selector itself is not in tav_top yet
    * - DR20
      - the selector's choice is never renewed while calibration repeats
      - serious
@@ -135,16 +128,14 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - the startup rows still rest on the passive pair
      - serious
      - each off switch's PMOS gate held at the higher of its source and VMAX
-     - startup bench: startup_off met at every corner, startup_vmax 0.002, 60 and 0.019 mV at
-       tt, slow and fast after the cross-coupled pair was widened (doc/failures.rst)
+     - startup bench (run, pending)
    * - DR22
      - V_end passes 1.6 V at ss, -40 C and VDD12 = 1.32 V
      - serious
      - V_end budgeted at most 1.45 V there, calibration range over supply and temperature
-     - race_hv with seven reference stages gave 1.396 V at slow on the schematic (designed, not
-       merged); own row v_end_high_supply and make crossings not run in the project yet
+     - own row v_end_high_supply and the crossings run, not built yet
    * - DR23
      - merging the chains removes the cell that lsb_3v3 names
      - serious
      - the chains are one cell, tav_chains, which the lock's lsb_3v3 names
-     - discharge bench lsb_3v3 on the extracted tav_chains: 26.2 mV at tt, 28.6 mV at fast
+     - discharge bench lsb_3v3 on tav_chains (run); the extracted cell is not drawn yet

@@ -33,8 +33,8 @@ Passive selector in its dead band
 With VSTORE = VCAL = 2.5 V both selector devices sit at zero gate drive, and each reading takes
 about 0.3 pC from VMAX that only subthreshold current returns. Twenty back-to-back readings sag
 VMAX by 206 mV at typical (startup bench). A larger VMAX capacitor lowers the sag a reading but
-lets VMAX lag a ramping source longer, which turns the switches on during start-up. The fix is
-the active selector described below.
+lets VMAX lag a ramping source longer, which turns the switches on during start-up. This is still
+open: the fix is an active selector.
 
 WIN latch keeper at the slow corner
 -----------------------------------
@@ -56,8 +56,8 @@ ngspice fell back to a transient one, which gave NaN at ss and -40 C. The core b
 VDD12, the logic rail, VCAL and VSTORE from 0 V over 10 ns at time zero. The slow race then starts
 from a trivial operating point with no stepping.
 
-Passive selector with both sources ramping
-------------------------------------------
+Passive selector with both sources ramping (open)
+-------------------------------------------------
 
 With VCAL and VSTORE ramping together at ss and -40 C, the difference of the two sources (0.7 V)
 stays inside the selector pair's dead band. VMAX stopped at 1.47 V while VCAL was 2.30 V and
@@ -65,8 +65,9 @@ VSTORE 1.99 V, so both switch PMOS conducted from VCAL into VS and on into the s
 the slow race stopped at 465 ns with "timestep too small ... trouble with node vcal". With VMAX
 held by a bench source in a copy of the deck the run still stopped on the same node at 527 ns,
 while the sampler and both shifters alone, at the same corner with VS pulled down in 14 mV steps,
-ran clean. The same copy run with a 10 ps maximum step passed 528 ns, so the stop is numerical
-and moves with the time step. The active selector below fixes the first part.
+ran clean. The device behind the stop is not found yet. The active selector of the plan is the
+fix for the first part, and the slow rows stay pending until then. The same copy run with a 10 ps
+maximum step passed 528 ns, so the stop is numerical and moves with the time step.
 
 Co-simulation outputs at power-up
 ---------------------------------
@@ -91,19 +92,7 @@ Whole-circuit simulation time
 The whole circuit at typical simulated at about 250 CPU-seconds a microsecond of active loop,
 three times the core alone. Twenty kit buffers on the outputs that only the bench reads (CODE,
 RAW and the flags) took a quarter of that (506 against 373 s for the first 2 us), so those
-outputs now leave the bridge directly. The full sweep at typical still took about 55 CPU-minutes.
-
-The rest of the gap came from ngspice itself. Copies of the first 0.3 us of the typical sweep
-(wake and calibration sample, loop running) took 2.4 times the time points of the same circuit
-driven by plain sources (1880 against 765 points in 50 ns), and a single static dac_bridge or
-adc_bridge added to the plain copy was enough to bring the count back to 1800. The kit buffers,
-the d_cosim instance and the bridge edges made no difference. ngspice sets the truncation
-tolerance trtol to 1 instead of 7 whenever a deck holds XSPICE code models. With `.option
-xtrtol=7`, the tolerance of the core benches, the copy fell to 800 points in 50 ns and from 88 to
-51 CPU-seconds, and a whole typical sweep gave the same codes but one at 3.0 V in 34 instead of
-about 60 CPU-minutes. The fast sweep with the drawn cells extracted then stopped at 3.92 us with
-"timestep too small", while copies of it ran past 4.3 us with trtol at 1 (539 s) and at 3 (383 s).
-The whole-circuit benches keep ngspice's trtol of 1 until that stop is understood.
+outputs now leave the bridge directly. The full sweep at typical still takes about 55 CPU-minutes.
 
 Transient fallback in the remaining benches
 -------------------------------------------
@@ -122,272 +111,3 @@ In the CI run, 11 of the 30 mismatch samples of the point bench stopped with "ti
 ... trouble with node vstore" partway through the first conversion, while the other 19 read
 -14.3 or -37.2 mV at 3.0 V. This is the same numerical stop as on node vcal at slow. Its device is
 not found yet, so err_3v0_mismatch stays pending.
-
-k slope with VS in the sensed chain
------------------------------------
-
-The first sensed chain drew a fraction k of Cs that rose 18 percent from 1.6 to 3.3 V at typical
-(0.00721 to 0.00854). The stages after the MIM node were inverters, and the slow MIM edge kept
-both of their devices on, so their crossover charge grew with VS. The keeper on node a fought the
-clock pull-down at full strength and put 5 fF of gate on node b. The MOS load was more than half
-of the step charge, and the charge per volt of an hv gate rises about 16 percent from 1.6 to
-3.3 V (switched charge table).
-
-Every stage on VS is now released by an earlier node and disabled by a later one. The MIM node
-(24.6 fF) discharges through a switch on b, a footer on CLKS and a limiter whose gate is on VS,
-which sets the delay, and SENSE finishes the discharge. SENSE rises through a pull-up that node a
-shuts before the MIM node rises again. The keeper on node a has its gate on CLKS, so it is weak
-while the clock pulls a down. In a one-step study of the chain the current that flows from VS to
-VSS through a whole stage is 0.8 percent of the step charge at 3.3 V at typical, 1.1 percent at
-slow and 1.0 percent at fast.
-
-`signoff sim signoff/tavsense.toml discharge --corner tt` then gave the figures below (225
-CPU-seconds), and the race bench gave V_end = 1.421 V.
-
-======  =======  =======  =======  =======  =======  =======  =========
-corner  k_1v6    k_2v0    k_2v5    k_3v0    k_3v3    k_fit    lsb_3v3
-======  =======  =======  =======  =======  =======  =======  =========
-tt      0.00693  0.00697  0.00698  0.00700  0.00702  0.00698  23.2 mV
-======  =======  =======  =======  =======  =======  =======  =========
-
-The discharge runs at fast (1.10 us) and slow (1.69 us) stop with "timestep too small ... trouble
-with node vcal", the open numerical stop of the sampler. Intermediate versions of the chain stopped
-the typical run the same way at different times, and one lost its operating point when the limiter
-and the feedback path shared a footer node.
-
-Switch gates held by a subthreshold maximum
--------------------------------------------
-
-A first hold-off let the shifter release OUTB without VDD12 and held each switch gate at the
-higher of its source and VMAX with two small PMOS, one gated by VMAX and one by the source. Once
-VMAX caught up with a ramping source both devices turned off together, and the gate was left at
-2.58 V while the source and VMAX sat at 3.0 V. The switch then charged VS to 2.3 V. No passive
-pair of devices can both finish that pull-up and block VMAX from the lower source. The shifter now
-drives both outputs low without VDD12, and tav_sampler reads that pair as a hold and ties each
-PMOS gate to its own source through two PMOS gated by the two shifter outputs. A switch whose gate
-sits at its own source cannot pass current from one source to the other.
-
-Switch gates below 0.5 V
-------------------------
-
-With the gate tied to its source through PMOS only, a source ramping over 10 us still drove 30 to
-50 nA through its switch while it was between 0.3 and 0.5 V, where nothing pulls the gate up
-strongly and the lagging well lowers the threshold. A 100 fF cap_cmim from each source to its gate
-node now carries the gate along the ramp, and the switch stays under 1 nA at typical.
-
-Hold-off latch drains VMAX
---------------------------
-
-The hold-off latch in tav_lshift crossed mid-rail slowly while VDD12 ramped over 2 us, and the
-short inverter and NAND on HOLDB drew enough crowbar current from the three shifters to pull VMAX
-down by 0.35 V. With the switch gates back on the lagging VMAX the storage switch passed 11 nA.
-The HOLDB inverter and the HOLDB devices of the NAND are now long.
-
-Time step too small at sharp edges
-----------------------------------
-
-Runs stopped with "timestep too small ... trouble with node vstore" (or vcal, droop_vstore) at
-typical, where the three hold-off latches clear as VDD12 ramps over 2 us, and at slow, where SELECT
-rises for the third sampling of the droop copy. The stop moved or vanished with the print step
-and with unrelated changes, so it is numerical. The startup bench ramps VDD12 over 100 ns and
-limits the time step of the droop copy to 5 ns. The device behind it is not found.
-
-Switch toggles sag VMAX
------------------------
-
-The 150 fF gate caps added about 0.4 pC to each toggle, which VMAX gave up at the end of every
-sampling. With 1 um parallel PMOS VMAX was still 56 mV low 50 ns later at typical. The caps are
-now 100 fF and the parallel PMOS 2 um wide, which leaves 41 mV.
-
-Wells lag a joint ramp when fast
---------------------------------
-
-With both sources ramping together, the pair sees almost no difference between them and VMAX
-lagged the higher source by 0.34 V. At the fast corner the forward-biased wells dropped the switch
-threshold enough to pass 75 nA. Two wide PMOS with gate and drain on VMAX, one from each source,
-now follow such a ramp. They cannot conduct from VMAX into a lower source.
-
-Dead band at the slow corner
-----------------------------
-
-At ss and -40 C the sources' 0.5 V difference (VSTORE 3.0 V, VCAL 2.5 V) is 0.3 V short of the
-PMOS threshold, so nothing but junction leakage moves VMAX once a ramp ends. VMAX stays 154 mV
-short of VSTORE 13 us after the ramp when VCAL came first, and VDD12 arriving and leaving takes
-another 0.45 pC that is not returned (112 mV). The switches stay off because their gates no longer
-depend on VMAX, but startup_vmax was missed at slow. The wider cross-coupled pair below closes it.
-
-Comparison of equal sources
----------------------------
-
-With VSTORE and VCAL both at 2.5 V the symmetric latch hung at mid-rail for 17 ns after SELECT
-rose, with both parallel PMOS half on. The VCAL side of the latch is now 10 percent wider, so a
-tie resolves to VCAL at once. Mismatch still decides any difference above a few millivolts.
-
-Channel wiring of the first layout
-----------------------------------
-
-The first gdstk layout gave every net its own Metal3 track in a channel between the NMOS and PMOS
-rows, with every source, gate and drain brought to it on a riser at 0.5 um pitch. Extraction
-showed 10 to 24 fF on inner nodes, against the 0.5 to 3 fF of wire load that the schematics
-carried. At the slow corner the slowest edge of tav_lshift on a 1.6 V rail went from 2.2 ns
-(schematic) to 6.4 ns, and at typical the step charge of tav_chains at 3.3 V went from 137 fC to
-300 fC. Two causes dominated: Magic's sidewall coupling between wires at the least space (about
-0.18 fF/um on Metal2 to Metal4) and risers several microns long. The script now ties sources and
-drains on a supply to a Metal1 rail along the far side of each row, places each track near its
-vias and lets nets share tracks, keeps risers 0.75 um and tracks 1.0 um apart, and puts the rows
-close together. The sensed and reference PMOS of tav_chains sit in two rows, one on each side of
-the NMOS, so that their wells do not alternate along the row, and the MIM capacitor sits above the
-row, over the middle of the wiring of its node. The edge of tav_lshift became 2.9 ns and the step charge
-212 fC (216 fC at slow).
-
-That step charge still missed the 186 fC that a 30 mV step on the 6.2 pF capacitor allows,
-because the interleaved reference stages lengthened every sensed track (about 28 fF of wiring on
-the nodes that VS charges).
-
-Compact sensed block of tav_chains
-----------------------------------
-
-The sensed devices of tav_chains are now drawn as one block between the reference inverters
-(three on each side, the clock complement beside the block). Devices in series share their
-diffusion, so the inner nodes (s_pb, s_ps, s_qm, s_q2, s_fm) carry no contact and almost no
-wiring, and s_pa is a short Metal1 jumper beside the VS rail. The other sensed nets run on tracks
-in a single channel between the NMOS and PMOS rows, alternating between Metal2 and Metal3. The MIM
-sits over the block, on a via stack from the s_m track. The reference chain crosses below the block
-on Metal3.
-
-Removing the wiring capacitors of one net at a time from the extracted netlist showed that a
-femtofarad between two sensed nets costs about 11 fC a step, against about 3.5 fC to a supply. The
-placement and the track order therefore weigh the coupling between sensed nets, and between sensed
-nets and the clocks, above plain length. The extracted wiring on the nodes that VS charges is now
-about 12 fF in all.
-
-=============================  ===========
-net                            wiring (fF)
-=============================  ===========
-s_a                            3.2
-s_b                            3.5
-s_m                            3.8
-SENSE                          3.2
-s_pa                           0.6
-s_pb, s_ps, s_qm, s_q2, s_fm   under 0.05
-=============================  ===========
-
-Each figure counts the coupling to the other sensed nets too. With the 24.6 fF MIM load the step
-charge was 175 / 180 / 185 fC (fast, tt, slow), but the discharge bench gave an LSB at 3.3 V of
-28.9 mV at tt and 31.2 mV at fast. The MIM load is now 19.8 fF (4.0 by 3.2 um), which gives
-161 / 163 / 167 fC.
-
-The done delay of tav_mutex is 0.86 / 1.50 / 0.58 ns (tt, slow, fast) with its shared block placed
-beside the reference side, whose edge sets DONE. Slow still misses the 1 ns row. Removing each net's
-wiring at slow showed rb, rreq, o2 and g2 costing 0.24 to 0.34 ns each, and 0.67 ns with no wiring
-at all, so the mutex needs the same compact drawing as the chains.
-
-Input offset of tav_mutex at the slow corner
---------------------------------------------
-
-With REF leading SENSE by only 0.5 ns, the extracted tav_mutex at ss, 1.08 V and -40 C granted the
-sense side. The sense input swings to the sampled voltage (1.8 V in the bench) and the reference
-input only to VDDA, so the sensed edge gains about 0.5 ns through the matched thick-oxide stages
-and request gates, both requests reach the arbiter together, and the layout's wiring removes the
-little margin that the schematic had. The mutex bench now races edges 2 ns apart. The offset is
-calibrated out with n_cal as long as it is stable, but it moves V_end with VDDA and temperature.
-
-Layout rule slips
------------------
-
-The first drafts failed the deck on contact space (contacts 0.34 um apart rounded to 0.175 um),
-on the two contacts of a tap placed 0.11 um apart, on Metal1 notches between a contact strip and
-its riser pad, on the Metal2 area of risers whose track lay level with the via, on the space
-between Metal3 tracks and the via stack pads of wide PMOS, and on pSD gaps between PMOS that the
-stage alignment placed apart. Contacts now sit 0.36 um apart, a tap is 0.7 um tall, pads and stubs
-share one height, risers are at least 0.6 um long, every riser via sits at one height, and pSD
-covers each run of PMOS between taps.
-
-Both PMOS rows on one Metal4 column
------------------------------------
-
-The first three-row tav_chains shorted VS to VDDA: a sensed PMOS above and a reference PMOS below
-the NMOS row had risers at the same x, both on Metal4, running past each other to their tracks.
-LVS reported the short. Columns of the two PMOS rows are now never placed above one another.
-
-Race bench stop after the first loss
-------------------------------------
-
-One of the intermediate layouts stopped the race bench at typical with 'timestep too small ...
-trouble with node vcal' at 1.01 us, 0.3 us after the first loss, while the sensed chain was still
-switching at VS = 1.26 V. The trace up to the stop gave V_end 1.494 V, and the present layout runs
-the bench to its end. The stop is the one already seen at the slow corner on the schematic, and
-its device has not been found.
-
-VMAX short after a ramp inside the dead band
---------------------------------------------
-
-With VDD12 absent SELECT cannot act, and at ss and -40 C VMAX stayed 155 mV below a storage node
-that ramped to 3.0 V after VCAL had settled at 2.5 V (startup bench, case 4, measured 13 us
-after the ramp). The 0.5 V between the sources is inside the cross-coupled pair's dead band, so
-only subthreshold current of the pair charged the 4 pF reservoir. Ten times wider diode devices
-from each source (XM27, XM28) changed nothing (159.6 mV), because their gate sits on VMAX and
-their drive is the shortfall itself. Five times wider cross-coupled devices, whose gate sits on
-the other source, cut the shortfall to 60 mV in the worst of the eight cases (ten times wider:
-24 mV), at the cost of more leakage into the lower source when fast and hot: the backfeed bench
-gave 5.9 nA at fast with five times and 9.96 nA with ten times (limit 10 nA). The pair is now
-five times wider. Runs: ngspice on copies of the startup deck at slow and of the backfeed deck at
-fast with the pair resized.
-
-Numerical stop named on vcal or vstore
---------------------------------------
-
-The core benches stop with "timestep too small ... trouble with node vcal" (vstore in the point
-bench). The named node is not where the fault sits. ngspice names the first node in its matrix
-that fails the convergence test, and vcal is the first node after the bench's sources. With
-``set ngdebug`` in a copy of a stopped run, ngspice reports "non-convergence, node vcal is nan":
-one Newton step has left NaN in every node, and each later attempt starts from it, so the step
-shrinks to 1e-21 s. With vntol raised to 10 uV the same copy named vddl, a node held by a source.
-
-Lengthening the five reference stages to 1.7 um or more made the stop nearly certain: race and
-race_hv stopped at tt, slow and fast between 0.48 and 1.08 us. In a copy of the typical race_hv run cut
-at 0.8 us, only the length of the reference PMOS mattered:
-
-==========================  ===================
-reference stages            typical race_hv
-==========================  ===================
-PMOS and NMOS 1.5 um        runs to 0.8 us
-PMOS and NMOS 1.6 um        runs to 0.8 us
-PMOS and NMOS 1.7 um        stops at 477 ns
-PMOS and NMOS 1.8 um        stops at 517 ns
-PMOS and NMOS 1.9 or 2 um   stops at 508 or 482 ns
-PMOS 1.8 um, NMOS 1.5 um    stops at 500 ns
-PMOS 1.5 um, NMOS 1.8 um    runs to 0.8 us
-all 1.8 um, lv swigate = 0  runs to 0.8 us
-==========================  ===================
-
-Switching off GIDL, impact ionisation or the junctions in a copy of the lv models left the stop in
-place, while switching off the gate current model (swigate) removed it. The cause is the gate
-current model of the thin-oxide PMOS at 1.7 um and longer. A chain with 1.5 um PMOS and 2.2 um
-NMOS then stopped the slow race_hv run at 775 ns, and a copy with the NMOS back at 1.5 um ran to
-0.9 us, while switching off swigate did not help there. Thin-oxide devices longer than 1.6 um are
-therefore avoided in the loop. A reference chain that takes its longer delay from seven stages of
-1.5 um instead of five is designed for V_end at ss, -40 C and 1.32 V and is not in the core yet. Each device alone, held at the voltages of the last accepted point or
-extrapolated up to ten steps ahead, gave finite currents, conductances and charges, so the NaN
-arises inside Newton's iterations and not at a bias that the circuit settles to.
-
-A second stop remains with 1.5 um stages. A copy of the slow discharge run stopped at 477 ns with
-a 0.5 ns print step and at 28 to 30 ns with 0.7 and 1 ns, and the lv gate current model, GIDL,
-impact ionisation, junctions, gate current of both oxides, a 1 Ohm series resistor in cap_cmim,
-resistors or wire caps on every stack node, KLU, gmin and trapezoidal integration each moved it or
-left it. Its device is not found. At those stops floating stack nodes sit past the rails (NS1 and
-NC1 in tav_maxsel at -0.21 V, n5 of the done gate in tav_mutex at -0.19 V, the keeper node k1 at
-0.21 V above VDDA) while an edge arrives at tav_mutex.
-
-Calibrated error at fast with the drawn chains
-----------------------------------------------
-
-The CI run of this tree (2797 s wall, 311 CPU-minutes on 8 cores) read 3.3 V as 3.1986 V at fast,
-101.4 mV low against the 100 mV of err_all, while tt read within 20 mV. With tav_chains extracted
-and its MIM load cut to 19.8 fF, k at fast is 9.2 percent above k_typ (0.00865 against 0.00792),
-against 9.8 percent in the first cut. About 77 mV of the error at 3.3 V comes from that ratio and
-the rest is the rounding of one code. The extracted wiring and the MOS charge do not follow the
-cap corner while both MIM capacitors do, so a larger MIM share of the step charge, not a smaller
-one, is the way to a flatter k across corners. The 30 point samples also read no value in 24
-cases, because the extracted loop steps at about 13 ns and the bench's conversion windows were
-sized for 11 ns.

@@ -10,8 +10,8 @@ import numpy as np
 
 # Datasheet ratio k_typ
 # This is k_fit of `signoff sim signoff/tavsense.toml discharge --corner tt` on the
-# typical core with tav_chains, tav_mutex and tav_lshift extracted from their layouts.
-K_TYP = 0.0079178
+# schematic core. It moves to the extracted typical core once the chains are drawn.
+K_TYP = 0.00769
 V_CAL = 2.5
 
 # Read delays after the strobe edges
@@ -24,14 +24,6 @@ V_HIGH = 3.3
 MATCH_TOLERANCE = 0.020
 WAKE_TOLERANCE = 0.100
 MIN_RAIL = 0.5
-
-# Selector gates
-# A gate of the selector's parallel PMOS reads low below half of VCAL, because VMAX,
-# its high level, never falls below VCAL.
-GATE_LOW = 0.5 * V_CAL
-
-# Smallest rail move that makes a drift run
-MIN_DRIFT = 0.1
 
 # Discharge bands
 K_BAND = 0.03
@@ -261,56 +253,27 @@ def read_outputs(trace, t):
     }
 
 
-def selector(trace, t):
-    # Read the gates where the store sample ends
-    end = last_before(trace.falls("samp_store"), t)
-    if end is None:
-        raise Failure(f"no store sample precedes the reading that ends at {us(t)}")
-    low = [name for name, gate in (("store", "gs"), ("cal", "gc")) if trace.value(gate, end) < GATE_LOW]
-    if not low:
-        return "none"
-    return "both" if len(low) == 2 else low[0]
+def sweep(trace):
+    trace.require(["vddl", "vstore_src", "en", "start", "valid", "under", "ovf", "samp_store",
+                   "v_store", "i_store", "v_vdd12", "i_vdd12"]
+                  + [f"raw{bit}" for bit in range(RAW_BITS)]
+                  + [f"code{bit}" for bit in range(CODE_BITS)])
+    problems = []
 
-
-def collect_readings(trace):
+    # Collect readings
     valid = trace.valid_rises()
     starts = trace.rises("start")
     if not valid.size:
         raise Failure("no reading, VALID never rises")
     if starts.size and starts[-1] > valid[-1]:
         raise Failure(f"truncated, the reading started at {us(starts[-1])} never completes")
-    gates = "gs" in trace.columns and "gc" in trace.columns
     readings = []
     for index, t in enumerate(valid):
-        previous = valid[index - 1] if index else -math.inf
-        begun = starts[(starts < t) & (starts > previous)]
-        reading = {"index": index, "t": float(t), "vin": trace.value("vstore_src", t),
-                   "start": float(begun[0]) if begun.size else None}
+        reading = {"index": index, "t": float(t), "vin": trace.value("vstore_src", t)}
         reading.update(read_outputs(trace, t + STROBE_DELAY))
-        line = (f"reading {index} at {us(t)}: input {reading['vin']:.4f} V, CODE {reading['code']}, "
-                f"RAW {reading['raw']}, UNDER {int(reading['under'])}, OVF {int(reading['ovf'])}")
-        if gates:
-            reading["selector"] = selector(trace, t)
-            line += f", selector: {reading['selector']}"
         readings.append(reading)
-        progress(line)
-    return readings, valid, starts
-
-
-def sweep(trace):
-    problems, _ = check_sweep(trace)
-    return problems
-
-
-def check_sweep(trace):
-    trace.require(["vddl", "vstore_src", "en", "start", "valid", "under", "ovf", "samp_store",
-                   "v_store", "i_store", "v_vdd12", "i_vdd12", "gs", "gc"]
-                  + [f"raw{bit}" for bit in range(RAW_BITS)]
-                  + [f"code{bit}" for bit in range(CODE_BITS)])
-    problems = []
-
-    # Collect readings
-    readings, valid, starts = collect_readings(trace)
+        progress(f"reading {index} at {us(t)}: input {reading['vin']:.4f} V, CODE {reading['code']}, "
+                 f"RAW {reading['raw']}, UNDER {int(reading['under'])}, OVF {int(reading['ovf'])}")
 
     # Split by input range
     above = [r for r in readings if r["vin"] > V_HIGH + MATCH_TOLERANCE]
@@ -365,107 +328,6 @@ def check_sweep(trace):
         r = nearest(below, voltage)
         if r is not None:
             emit(name, r["under"])
-    return problems, readings
-
-
-def sweep_long(trace):
-    trace.require(["vmax", "vcal_src"])
-    problems, readings = check_sweep(trace)
-
-    # Take the selector rail's shortfall over each reading
-    # Each window runs from the reading's START to its VALID rise, and the shortfall
-    # is the largest drop of VMAX below the higher source.
-    higher = np.maximum(trace.columns["vstore_src"], trace.columns["vcal_src"])
-    shortfall = higher - trace.columns["vmax"]
-    repeated = []
-    for r in readings:
-        if r["start"] is None:
-            raise Failure(f"no START rise begins the reading that ends at {us(r['t'])}")
-        inside = (trace.time >= r["start"]) & (trace.time <= r["t"])
-        if not inside.any():
-            raise Failure(f"no sample of VMAX from {us(r['start'])} to {us(r['t'])}")
-        r["sag"] = float(np.max(shortfall[inside]))
-        progress(f"reading {r['index']} at {r['vin']:.3f} V: VMAX short by {r['sag'] * 1e3:.1f} mV")
-        if abs(r["vin"] - V_CAL) <= MATCH_TOLERANCE:
-            repeated.append(r)
-    if not repeated:
-        raise Failure(f"no reading within {MATCH_TOLERANCE * 1e3:.0f} mV of {V_CAL} V")
-
-    # Print figures
-    errors = [(law(r["code"]) - r["vin"]) * 1e3 for r in repeated]
-    emit("readings_2v5", len(repeated))
-    emit("err_2v5_min_mv", min(errors))
-    emit("err_2v5_max_mv", max(errors))
-    emit("vmax_sag_2v5_mv", max(r["sag"] for r in repeated) * 1e3)
-    emit("vmax_sag_mv", max(r["sag"] for r in readings) * 1e3)
-    return problems
-
-
-def drift(trace):
-    trace.require(["vddl", "vdd12", "vstore_src", "en", "start", "recal", "valid", "under", "ovf",
-                   "samp_cal", "samp_store"]
-                  + [f"raw{bit}" for bit in range(RAW_BITS)]
-                  + [f"code{bit}" for bit in range(CODE_BITS)])
-    problems = []
-
-    # Find the calibration at enable
-    enable = last_before(trace.rises("en"), trace.time[-1])
-    if enable is None:
-        raise Failure("EN never rises")
-    calibrations = [(start, end) for start, end in trace.high_intervals("samp_cal") if start > enable]
-    if not calibrations:
-        raise Failure(f"no calibration sample after EN rises at {us(enable)}")
-    calibrated = calibrations[0][1]
-    if calibrated == math.inf:
-        raise Failure(f"truncated, the calibration sample from {us(calibrations[0][0])} never ends")
-    rail_cal = trace.value("vdd12", calibrated)
-    progress(f"EN at {us(enable)}, calibration sample ends at {us(calibrated)} with VDD12 at {rail_cal:.4f} V")
-
-    # Name each reading by RECAL at its START
-    readings, _, _ = collect_readings(trace)
-    readings = [r for r in readings if r["t"] > calibrated]
-    for r in readings:
-        if r["start"] is None:
-            raise Failure(f"no START rise begins the reading that ends at {us(r['t'])}")
-        r["recal"] = trace.level("recal", r["start"])
-        r["samples"] = [start for start, _ in calibrations if r["start"] < start < r["t"]]
-        r["rail"] = trace.value("vdd12", r["t"])
-        progress(f"reading {r['index']} from START at {us(r['start'])}: RECAL {int(r['recal'])}, "
-                 f"{len(r['samples'])} calibration sample(s), VDD12 at {r['rail']:.4f} V")
-    stale = [r for r in readings if not r["recal"]]
-    fresh = [r for r in readings if r["recal"]]
-    for name, found in (("low", stale), ("high", fresh)):
-        if len(found) != 1:
-            raise Failure(f"expected one reading with RECAL {name} after the calibration, found {len(found)}")
-    stale, fresh = stale[0], fresh[0]
-    if fresh["t"] < stale["t"]:
-        raise Failure(f"the reading with RECAL high ends at {us(fresh['t'])}, "
-                      f"before the one with RECAL low at {us(stale['t'])}")
-
-    # Check the sequence
-    if stale["samples"]:
-        problems.append(f"the reading with RECAL low, ending at {us(stale['t'])}, sampled VCAL")
-    if not fresh["samples"]:
-        problems.append(f"the reading with RECAL high, ending at {us(fresh['t'])}, never sampled VCAL")
-    if abs(stale["rail"] - rail_cal) < MIN_DRIFT:
-        problems.append(f"VDD12 moved by {(stale['rail'] - rail_cal) * 1e3:+.0f} mV between the calibration "
-                        f"and the reading with RECAL low, under {MIN_DRIFT * 1e3:.0f} mV")
-    for label, r in (("RECAL low", stale), ("RECAL high", fresh)):
-        if r["under"] or r["ovf"]:
-            problems.append(f"the reading with {label} has UNDER {int(r['under'])} and OVF {int(r['ovf'])}")
-        r["err"] = law(r["code"]) - r["vin"]
-        progress(f"{label}: input {r['vin']:.3f} V, CODE {r['code']}, RAW {r['raw']}, "
-                 f"n_cal {r['raw'] - r['code']}, reads {law(r['code']):.4f} V, error {r['err'] * 1e3:+.1f} mV")
-
-    # Print figures
-    emit("err_stale_mv", stale["err"] * 1e3)
-    emit("err_recal_mv", fresh["err"] * 1e3)
-    emit("raw_stale", stale["raw"])
-    emit("raw_recal", fresh["raw"])
-    emit("n_cal_stale", stale["raw"] - stale["code"])
-    emit("n_cal_recal", fresh["raw"] - fresh["code"])
-    emit("vdd12_cal_v", rail_cal)
-    emit("vdd12_read_v", fresh["rail"])
     return problems
 
 
@@ -623,14 +485,13 @@ def discharge(trace):
 
     for name, value in figures.items():
         emit(name, value)
-    emit("k_spread", max(figures.values()) / min(figures.values()) - 1.0)
     emit("lsb_3v3_mv", figures["k_3v3"] * 3.3 * 1e3)
     emit("k_fit", 1.0 - math.exp(slope))
     emit("raw_3v3", conversion["n"])
     return []
 
 
-MODES = {"sweep": sweep, "sweep_long": sweep_long, "drift": drift, "wake": wake, "point": point, "race": race, "discharge": discharge}
+MODES = {"sweep": sweep, "wake": wake, "point": point, "race": race, "discharge": discharge}
 
 
 def main(arguments):

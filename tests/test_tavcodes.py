@@ -142,87 +142,6 @@ def test_sweep_prints_figures_before_a_flag_failure():
     assert result["under_1v0"] == 0
 
 
-def selector_lines(result):
-    return [line.rsplit("selector: ", 1)[1] for line in result.stderr.splitlines() if "selector: " in line]
-
-
-def test_sweep_selector_per_reading():
-    result = run("sweep", "sweep_a")
-    assert result.code == 0, result.stderr
-    assert selector_lines(result) == ["store"] * 3 + ["cal"] * 5
-
-
-def test_sweep_selector_none_and_both():
-    result = run("sweep", "sweep_selectors")
-    assert result.code == 0, result.stderr
-    assert selector_lines(result) == ["cal", "store", "none", "store", "cal", "both", "cal", "cal"]
-    assert result.figures == run("sweep", "sweep_a").figures
-
-
-def test_sweep_needs_selector_gates(tmp_path):
-    text = (CASES / "sweep_a.dat").read_text().replace(" gs ", " gx ", 1)
-    (tmp_path / "sweep.dat").write_text(text)
-    assert failed(run("sweep", path=tmp_path / "sweep.dat"), "missing column gs")
-
-
-# Long sweep
-
-@pytest.mark.parametrize("case", ["sweep_long_rising", "sweep_long_falling"])
-def test_sweep_long(case):
-    result = run("sweep_long", case)
-    assert result.code == 0, result.stderr
-    assert result["readings_2v5"] == 5
-    assert result["err_2v5_min_mv"] == pytest.approx((law(-2) - 2.5) * 1e3, abs=MV)
-    assert result["err_2v5_max_mv"] == pytest.approx((law(3) - 2.5) * 1e3, abs=MV)
-    assert result["vmax_sag_2v5_mv"] == pytest.approx(16.0, abs=MV)
-    assert result["vmax_sag_mv"] == pytest.approx(30.0, abs=MV)
-    assert result["err_3v0_mv"] == run("sweep", "sweep_a")["err_3v0_mv"]
-
-
-def test_sweep_long_needs_vmax():
-    assert failed(run("sweep_long", "sweep_a"), "missing column vmax")
-
-
-# Drift
-
-def test_drift():
-    result = run("drift", "drift_a")
-    assert result.code == 0, result.stderr
-    assert result["err_stale_mv"] == pytest.approx((law(16) - 3.0) * 1e3, abs=MV)
-    assert result["err_recal_mv"] == pytest.approx((law(28) - 3.0) * 1e3, abs=MV)
-    assert result["raw_stale"] == 96
-    assert result["raw_recal"] == 97
-    assert result["n_cal_stale"] == 80
-    assert result["n_cal_recal"] == 69
-    assert result["vdd12_cal_v"] == pytest.approx(1.08, abs=1e-6)
-    assert result["vdd12_read_v"] == pytest.approx(1.32, abs=1e-6)
-
-
-def test_drift_default_ratio_is_k_typ():
-    result = run("drift", "drift_a", ratio=None)
-    assert result.code == 0, result.stderr
-    assert result["err_recal_mv"] == pytest.approx((law(28, tavcodes.K_TYP) - 3.0) * 1e3, abs=MV)
-
-
-@pytest.mark.parametrize("case, fragment", [
-    ("drift_late_recal", "one reading with RECAL low after the calibration, found 2"),
-    ("drift_swapped", "before the one with RECAL low"),
-    ("drift_open", "never completes"),
-    ("drift_no_cal_sample", "never sampled VCAL"),
-    ("drift_no_move", "VDD12 moved by +0 mV"),
-    ("drift_no_recal", "missing column recal"),
-    ("sweep_a", "missing column vdd12"),
-])
-def test_drift_failures(case, fragment):
-    assert failed(run("drift", case), fragment)
-
-
-def test_drift_prints_figures_before_a_sequence_failure():
-    result = run("drift", "drift_no_cal_sample")
-    assert result.code == 1
-    assert result["err_recal_mv"] == pytest.approx((law(28) - 3.0) * 1e3, abs=MV)
-
-
 # Wake
 
 def test_wake():
@@ -314,7 +233,6 @@ def test_discharge_stepped():
     expected = {"k_3v3": 0.0072, "k_3v0": 0.0068, "k_2v5": 0.0065, "k_2v0": 0.0062, "k_1v6": 0.0060}
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=1e-4), name
-    assert result["k_spread"] == pytest.approx(0.0072 / 0.0060 - 1, rel=1e-4)
     assert result["lsb_3v3_mv"] == pytest.approx(0.0072 * 3300, rel=1e-4)
     assert result["k_fit"] == pytest.approx(1 - math.exp(slope), rel=1e-4)
     assert result["raw_3v3"] == len(levels) - 1
@@ -325,7 +243,6 @@ def test_discharge_flat():
     assert result.code == 0, result.stderr
     for name in ("k_3v3", "k_3v0", "k_2v5", "k_2v0", "k_1v6", "k_fit"):
         assert result[name] == pytest.approx(K_CASE, rel=1e-4), name
-    assert abs(result["k_spread"]) < 1e-6
 
 
 def test_discharge_1v6_from_wider_band():

@@ -25,11 +25,11 @@ VSTART start_src 0 PWL(0 0 600n 0 600.2n {vdd} 610n {vdd} 610.2n 0
 RSTART start_src start 1k
 
 * answer the convert steps
-* WIN falls half a tick after the last win: 100 for calibration (ticks 53 to 152),
-* 37 for the first reading (ticks 191 to 227) and 150 for the second (ticks 356 to 505).
-VWIN win_src 0 PWL(0 0 240n 0 240.2n {vdd} 780n {vdd} 780.2n 0
-+ 900n 0 900.2n {vdd} 1155n {vdd} 1155.2n 0
-+ 1620n 0 1620.2n {vdd} 2545n {vdd} 2545.2n 0)
+* WIN falls half a tick after the last win: 100 for calibration (ticks 85 to 184),
+* 37 for the first reading (ticks 255 to 291) and 150 for the second (ticks 388 to 537).
+VWIN win_src 0 PWL(0 0 400n 0 400.2n {vdd} 940n {vdd} 940.2n 0
++ 1220n 0 1220.2n {vdd} 1475n {vdd} 1475.2n 0
++ 1700n 0 1700.2n {vdd} 2705n {vdd} 2705.2n 0)
 RWIN win_src win 1k
 
 * hold RECAL low
@@ -90,8 +90,8 @@ let calerr = -999
 
 * read the sequence
 meas tran cal_sample find calv at=200n
-meas tran store_sample find storev at=850n
-meas tran conv_on find convv at=1050n
+meas tran store_sample find storev at=1000n
+meas tran conv_on find convv at=1300n
 meas tran raw_code find rawv at=1500n
 meas tran code find codev at=1500n
 meas tran valid find validv at=1500n
@@ -107,7 +107,7 @@ meas tran select_idle find selectv at=1500n
 meas tran calerr find calerrv at=2750n
 
 * time CONV against the TICK that starts calibration convert
-meas tran conv_delay trig v(tick) val=0.6 rise=56 targ v(conv) val=0.6 rise=1
+meas tran conv_delay trig v(tick) val=0.6 rise=88 targ v(conv) val=0.6 rise=1
 let conv_delay_ns = conv_delay * 1e9
 
 * print the figures

@@ -14,6 +14,8 @@ VDD12 vdd12 0 pwl 0 0 10n {vdd}
 VL vddl 0 pwl 0 0 10n {vdd}
 
 * feed both inputs from the deck's vstore_src and vcal_src
+* Each deck raises the higher source first, because the passive selector follows only a
+* source that leads the other by a threshold.
 RSTORE vstore_src vstore 1k
 RCAL vcal_src vcal 1k
 
@@ -22,12 +24,13 @@ VEN en_src 0 pwl 0 0 20n 0 20.2n {vdd}
 REN en_src en_in 100
 XBEN en en_in vddl 0 sg13g2_buf_1
 
-* take START and RECAL from the deck's start_src and recal_src
+* take requests from the deck's start_src, with RECAL held low
 RSTART start_src start 100
+VRECAL recal_src 0 0
 RRECAL recal_src recal 100
 
 * converter
-XDUT vstore vcal vdd12 0 en run conv samp_store samp_cal select tick win tav_top
+XDUT vstore vcal vdd12 0 en run conv samp_store samp_cal tick win tav_top
 
 * logic in co-simulation
 XLOGIC tick win en start recal run conv samp_store samp_cal select
@@ -35,3 +38,5 @@ XLOGIC tick win en start recal run conv samp_store samp_cal select
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7
 + valid under ovf calerr vddl 0 tav_logic
 
+* load SELECT as the selector's level shifter input would
+XLSELECT select_l select vddl 0 sg13g2_buf_1

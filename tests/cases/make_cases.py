@@ -67,23 +67,13 @@ N_CAL = 110
 
 SWEEP_A = [(3.3, 46), (3.008, 29), (2.996, 26), (2.5, 1), (1.8, -52), (1.6, -72), (1.0, None), (0.0, None)]
 SWEEP_B = [(3.3, 44), (2.996, 29), (3.008, 27), (2.5, -1), (1.8, -49), (1.6, -74), (1.0, None), (0.0, None)]
-REPEAT = [(2.5, 1), (2.5, 0), (2.5, -2), (2.5, 3)]
-SAGS = [0.004, 0.008, 0.012, 0.016]
 
 
-VMAX = 3.3
-
-
-def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=None, reset_glitch=False,
-               selectors=None, sags=None):
+def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=None, reset_glitch=False):
     flags = flags or {}
-    selectors = selectors or {}
     waves = {"vddl": Wave(RAIL), "vstore_src": Wave(3.3), "en": Wave(), "start": Wave(), "valid": Wave(),
              "under": Wave(), "ovf": Wave(), "samp_store": Wave(), "v_store": Wave(3.3),
-             "i_store": Wave(), "v_vdd12": Wave(RAIL), "i_vdd12": Wave(1e-6), "gs": Wave(VMAX), "gc": Wave(VMAX)}
-    if sags is not None:
-        waves["vmax"] = Wave(VMAX)
-        waves["vcal_src"] = Wave(2.5)
+             "i_store": Wave(), "v_vdd12": Wave(RAIL), "i_vdd12": Wave(1e-6)}
     for bit in range(8):
         waves[f"raw{bit}"] = Wave()
     for bit in range(9):
@@ -98,18 +88,6 @@ def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=No
         # Settle the input
         waves["vstore_src"].step(t0 - 300 * NS, vin, edge=100 * NS)
         waves["v_store"].step(t0 - 300 * NS, vin, edge=100 * NS)
-        higher = max(vin, 2.5)
-        if sags is not None:
-            waves["vmax"].step(t0 - 300 * NS, higher, edge=100 * NS)
-            waves["vmax"].step(t0 + 60 * NS, higher - sags[index], edge=10 * NS)
-            waves["vmax"].step(t0 + 400 * NS, higher, edge=200 * NS)
-
-        # Select a source until the conversion ends
-        chosen = selectors.get(index, "store" if vin > 2.5 else "cal")
-        for gate, source in (("gs", "store"), ("gc", "cal")):
-            waves[gate].step(t0 - 300 * NS, higher, edge=100 * NS)
-            if chosen in (source, "both"):
-                waves[gate].pulse(t0 + 30 * NS, t0 + 1490 * NS, high=0.0, low=higher)
 
         # Request and sample
         waves["i_vdd12"].step(t0 - 250 * NS, 501e-6, edge=NS).step(t0 - 150 * NS, 1e-6, edge=NS)
@@ -141,57 +119,7 @@ def sweep_case(name, readings, extra_start=False, dangling_start=False, flags=No
     end = (1000 + 2000 * len(readings)) * NS
     if dangling_start:
         waves["start"].pulse(end - 300 * NS, end - 280 * NS)
-    header = {key: key for key in ("i_store", "i_vdd12", "gs", "gc", "vmax")}
-    return write(name, waves, header=header, end=end)
-
-
-# Drift
-
-DRIFT_CAL = (80, 69)
-DRIFT_CODES = (16, 28)
-
-
-def drift_case(name, codes=DRIFT_CODES, n_cal=DRIFT_CAL, recal_at=6950, recal_first=False, second_valid=True,
-               recalibrates=True, moved=True):
-    waves = {"vddl": Wave(1.08), "vdd12": Wave(1.08), "vstore_src": Wave(3.0), "en": Wave(), "start": Wave(),
-             "recal": Wave(), "valid": Wave(), "under": Wave(), "ovf": Wave(), "samp_cal": Wave(),
-             "samp_store": Wave()}
-    for bit in range(8):
-        waves[f"raw{bit}"] = Wave()
-    for bit in range(9):
-        waves[f"code{bit}"] = Wave()
-
-    # Enable and calibrate at 1.08 V
-    waves["en"].step(20 * NS, RAIL)
-    waves["samp_cal"].pulse(300 * NS, 1000 * NS)
-
-    # Move the rails
-    if moved:
-        for rail in ("vddl", "vdd12"):
-            waves[rail].step(2500 * NS, 1.32, edge=100 * NS)
-
-    # Read with RECAL low, then high
-    if recal_first:
-        waves["recal"].pulse(2950 * NS, 6950 * NS)
-    else:
-        waves["recal"].step(recal_at * NS, RAIL)
-    for index, t_start in enumerate((3000, 7000)):
-        t0 = t_start * NS
-        waves["start"].pulse(t0, t0 + 20 * NS)
-        waves["valid"].step(t0, 0.0)
-        fresh = (index == 0) == recal_first
-        if fresh and recalibrates:
-            waves["samp_cal"].pulse(t0 + 60 * NS, t0 + 800 * NS)
-        sample = t0 + (1700 if fresh else 60) * NS
-        waves["samp_store"].pulse(sample, sample + 740 * NS)
-        if index == 1 and not second_valid:
-            continue
-        t_valid = sample + 1400 * NS
-        code = codes[1] if fresh else codes[0]
-        waves["valid"].step(t_valid, RAIL)
-        set_bus(waves, "code", 9, code, t_valid + 0.3 * NS)
-        set_bus(waves, "raw", 8, n_cal[1 if fresh else 0] + code, t_valid + 0.3 * NS)
-    return write(name, waves, end=11000 * NS)
+    return write(name, waves, header={"i_store": "i_store", "i_vdd12": "i_vdd12"}, end=end)
 
 
 # Wake-up
@@ -391,19 +319,6 @@ def main():
     sweep_case("sweep_no_1v8", [(1.83 if v == 1.8 else v, c) for v, c in SWEEP_A])
     sweep_case("sweep_open", SWEEP_A, dangling_start=True)
     sweep_case("sweep_reset_glitch", SWEEP_A, reset_glitch=True)
-    sweep_case("sweep_selectors", SWEEP_A, selectors={0: "cal", 2: "none", 3: "store", 5: "both"})
-
-    print("making long sweep cases", file=sys.stderr)
-    sweep_case("sweep_long_rising", SWEEP_A + REPEAT, sags=[0.030] + [0.0] * 7 + SAGS)
-    sweep_case("sweep_long_falling", SWEEP_A + REPEAT[::-1], sags=[0.030] + [0.0] * 7 + SAGS[::-1])
-
-    print("making drift cases", file=sys.stderr)
-    drift_case("drift_a")
-    drift_case("drift_late_recal", recal_at=7010)
-    drift_case("drift_swapped", recal_first=True)
-    drift_case("drift_open", second_valid=False)
-    drift_case("drift_no_cal_sample", recalibrates=False)
-    drift_case("drift_no_move", moved=False)
 
     print("making wake cases", file=sys.stderr)
     wake_case("wake_a")
@@ -438,7 +353,6 @@ def main():
         text, 41, lambda line: swap_values(line, 0, text.split("\n")[40].split()[0])))
     variant("no_win", "race_small", lambda text: drop_column(text, 7))
     variant("twice_named", "race_small", lambda text: text.replace("V(Tick)", "v(vs)  ", 1))
-    variant("drift_no_recal", "drift_a", lambda text: drop_column(text, 6))
 
     print("making a rail ramp", file=sys.stderr)
     variant("race_ramp", "race_small", lambda text: replace_row(

@@ -1,86 +1,0 @@
-* long sweep bench
-
-.include tb/tav_whole.spice
-
-* schedule
-* Every interval is counted in loop steps at the longest step period of any corner,
-* so one deck serves all corners. A reading needs 3 ticks to synchronise the request,
-* 66 to sample and hold, and its raw code plus one to convert. Each tick budget below
-* covers the largest raw code that the corners allow at that input, and the
-* calibration budget covers 82 wake, sample and hold ticks and its raw code.
-.param step=20n
-.param move=50n settle=100n
-.param read1={20n + 200*step}
-.param read2={read1 + 220*step + move + settle}
-.param read3={read2 + 210*step + move + settle}
-.param read4={read3 + 180*step + move + settle}
-.param read5={read4 + 130*step + move + settle}
-.param read6={read5 + 110*step + move + settle}
-.param read7={read6 + 90*step + move + settle}
-
-* The repeated readings at 2.5 V follow each other at the measured step of the
-* slowest corner, 13.5 ns at ss and -40 C, with margin, so that little idle time
-* lets VMAX recover between them. Each covers 3 synchronising ticks, 68 select,
-* sample and hold ticks and a raw code of up to 95.
-.param step_repeat=14n
-.param repeat={read7 + 90*step + move + settle}
-.param spacing={170*step_repeat}
-.csparam stop={repeat + 20*spacing}
-
-* raise VCAL with the storage node
-VCAL vcal_src 0 pwl 0 0 10n {vcal}
-
-* step the storage node down after each reading, then back to 2.5 V
-VSTORE vstore_src 0 pwl 0 0 10n 3.3
-+ {read2 - move - settle} 3.3 {read2 - settle} 3.0
-+ {read3 - move - settle} 3.0 {read3 - settle} 2.5
-+ {read4 - move - settle} 2.5 {read4 - settle} 1.8
-+ {read5 - move - settle} 1.8 {read5 - settle} 1.6
-+ {read6 - move - settle} 1.6 {read6 - settle} 1.0
-+ {read7 - move - settle} 1.0 {read7 - settle} 0
-+ {repeat - move - settle} 0 {repeat - settle} 2.5
-
-* hold RECAL low
-VRECAL recal_src 0 0
-
-* request a reading once the node has settled
-VSTART start_sweep 0 pwl 0 0
-+ {read1} 0 {read1 + 0.2n} {vdd} {read1 + 20n} {vdd} {read1 + 20.2n} 0
-+ {read2} 0 {read2 + 0.2n} {vdd} {read2 + 20n} {vdd} {read2 + 20.2n} 0
-+ {read3} 0 {read3 + 0.2n} {vdd} {read3 + 20n} {vdd} {read3 + 20.2n} 0
-+ {read4} 0 {read4 + 0.2n} {vdd} {read4 + 20n} {vdd} {read4 + 20.2n} 0
-+ {read5} 0 {read5 + 0.2n} {vdd} {read5 + 20n} {vdd} {read5 + 20.2n} 0
-+ {read6} 0 {read6 + 0.2n} {vdd} {read6 + 20n} {vdd} {read6 + 20.2n} 0
-+ {read7} 0 {read7 + 0.2n} {vdd} {read7 + 20n} {vdd} {read7 + 20.2n} 0
-
-* add 20 requests at 2.5 V
-VREPEAT start_src start_sweep pulse(0 {vdd} {repeat} 0.2n 0.2n 19.8n {spacing} 20)
-
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-save v(vddl) v(vstore_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
-+ v(vstore) v(vdd12) i(vdd12) v(xdut.xsel.gs) v(xdut.xsel.gc) v(xdut.vmax) v(vcal_src)
-+ v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-* Start the record once the rails are up, because the logic outputs sit at half
-* the rail while it ramps.
-tran 0.5n $&stop 15n
-
-* take the power of the analog top, drawn power positive
-let v_store = v(vstore)
-let i_store = (v(vstore_src) - v(vstore)) / 1k
-let v_vdd12 = v(vdd12)
-let i_vdd12 = -i(vdd12)
-
-* name the selector's gates and rail
-let gs = v(xdut.xsel.gs)
-let gc = v(xdut.xsel.gc)
-let vmax = v(xdut.vmax)
-wrdata sweep_long.dat v(vddl) v(vstore_src) v(vcal_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
-+ v_store i_store v_vdd12 i_vdd12 gs gc vmax
-+ v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
-.endc
-.end
