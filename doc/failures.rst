@@ -111,3 +111,36 @@ In the CI run, 11 of the 30 mismatch samples of the point bench stopped with "ti
 ... trouble with node vstore" partway through the first conversion, while the other 19 read
 -14.3 or -37.2 mV at 3.0 V. This is the same numerical stop as on node vcal at slow. Its device is
 not found yet, so err_3v0_mismatch stays pending.
+
+Time points of the whole circuit
+--------------------------------
+
+Copies of the first 0.3 us of the typical sweep took 2.4 times the time points of the same circuit
+driven by plain sources (1880 against 765 points in 50 ns), and one static dac_bridge or adc_bridge
+added to the plain copy was enough to bring the count back up. ngspice sets trtol to 1 instead of
+7 whenever a deck holds XSPICE code models. `.option xtrtol=7` halved the CPU time of a typical
+sweep with the same codes, but a fast sweep of a later version of the core then stopped at
+3.92 us with "timestep too small", while copies ran past 4.3 us with trtol at 1 (539 s) and 3
+(383 s). The whole-circuit benches keep ngspice's default until that stop is understood.
+
+Numerical stop with long thin-oxide devices
+-------------------------------------------
+
+The "timestep too small ... trouble with node vcal" stops name the wrong node. With
+``set ngdebug`` in a copy of a stopped run ngspice reports that vcal is NaN: one Newton step
+leaves NaN in every node, and vcal is only the first node after the bench sources. In copies of a
+race run with the reference stages lengthened, 1.5 and 1.6 um ran clean while 1.7 to 2 um stopped
+between 477 and 517 ns, and switching off the gate current model of the lv devices in a private
+copy of the models removed the stop. Thin-oxide devices longer than 1.6 um are therefore avoided
+in the loop. A second stop with 1.5 um stages remains at slow; its device is not found.
+
+Calibrated error at fast with tav_chains drawn
+----------------------------------------------
+
+A version of the core with the crowbar-free sensed chain, the active selector and tav_chains,
+tav_mutex and tav_lshift extracted from their layouts read 3.3 V as 3.1986 V at fast in its CI
+run (err_all 101.4 mV against 100 mV), with k at fast 9.2 percent above k_typ. The extracted
+wiring and the MOS charge do not follow the cap corner while both MIM capacitors do, and the
+layout had cut the MIM load to 19.8 fF to keep the LSB at 3.3 V under 30 mV. That version is
+therefore not the design here. A larger MIM share of the step charge, with Cs raised to keep the
+LSB, is the planned fix.
