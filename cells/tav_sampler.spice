@@ -28,7 +28,15 @@ XM16 GPC GCN HSC VMAX sg13_hv_pmos w=2u l=0.4u
 XC3 VCAL GPC cap_cmim w=8.2u l=8.2u
 
 * sampling capacitor
-XC1 VS VSS cap_cmim w=64.3u l=64.3u  $ 6.2 pF
+* Part of Cs is thick-oxide gate, in about the share that gates, junctions and wiring hold in the
+* chains' step charge, so that k follows neither the MIM corner (10 percent) nor the oxide corner
+* (4 percent) alone. The NMOS is inverted over the whole range (4.2 to 4.4 fF/um2 from 1.2 to
+* 3.3 V at tt).
+XC1 VS VSS cap_cmim w=47.6u l=47.6u  $ 3.4 pF
+XMC1 VSS VS VSS VSS sg13_hv_nmos w=40u l=4u ng=4  $ 0.7 pF each, 0.1 ns along its channel
+XMC2 VSS VS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMC3 VSS VS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
+XMC4 VSS VS VSS VSS sg13_hv_nmos w=40u l=4u ng=4
 
 * wiring
 XCP1 VS VSS cparasitic c=5f
