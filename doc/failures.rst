@@ -382,12 +382,25 @@ NC1 in tav_maxsel at -0.21 V, n5 of the done gate in tav_mutex at -0.19 V, the k
 Calibrated error at fast with the drawn chains
 ----------------------------------------------
 
-The CI run of this tree (2797 s wall, 311 CPU-minutes on 8 cores) read 3.3 V as 3.1986 V at fast,
-101.4 mV low against the 100 mV of err_all, while tt read within 20 mV. With tav_chains extracted
-and its MIM load cut to 19.8 fF, k at fast is 9.2 percent above k_typ (0.00865 against 0.00792),
-against 9.8 percent in the first cut. About 77 mV of the error at 3.3 V comes from that ratio and
-the rest is the rounding of one code. The extracted wiring and the MOS charge do not follow the
-cap corner while both MIM capacitors do, so a larger MIM share of the step charge, not a smaller
-one, is the way to a flatter k across corners. The 30 point samples also read no value in 24
-cases, because the extracted loop steps at about 13 ns and the bench's conversion windows were
-sized for 11 ns.
+The CI run of the tree with tav_chains drawn (2797 s wall, 311 CPU-minutes on 8 cores) read
+3.3 V as 3.1986 V at fast, 101.4 mV low against the 100 mV of err_all, while tt read within
+20 mV. With tav_chains extracted and its MIM load cut to 19.8 fF, k at fast was 9.2 percent above
+k_typ (0.00865 against 0.00792), against 9.8 percent in the first cut. About 77 mV of the error at
+3.3 V came from that ratio and the rest from the rounding of one code.
+
+The cause is the make-up of the two charges whose ratio is k. Cs was all MIM, while only about
+40 percent of the step charge is the chains' MIM load and the rest is thick-oxide gate, junction
+and extracted wiring. At bcs the MIM loses 10 percent while the oxide gains about 4 percent (toxo
+0.96 at ff), so k rose by the non-MIM share of that difference. A larger MIM load would dilute
+the rest only at the cost of energy, which was already 93 pJ of the 100 pJ allowed.
+
+Cs is now 3.4 pF of MIM beside 2.8 pF of inverted hv NMOS gate (four 40/4 um devices), so it
+has about the same mixture as the step charge and keeps its total at tt. In
+``signoff sim signoff/tavsense.toml discharge`` with the extracted core, k_fit went from
+0.00792 to 0.00787 at tt and from 0.00865 to 0.00805 at fast (2.3 percent above k_typ), k_spread
+from 1.24 to 0.23 percent at tt and 0.43 percent at fast, and lsb_3v3 at fast from 28.6 to
+26.5 mV. The NMOS gate capacitance rises 3.7 percent between 1.4 and 3.3 V at tt, and the k
+figures above include it.
+
+The 30 point samples of that CI run also read no value in 24 cases, because the extracted loop
+steps at about 13 ns and the bench's conversion windows were sized for 11 ns.
