@@ -23,8 +23,10 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
    * - DR2
      - MOS and wiring charge on VS does not fit beside the MIM load
      - serious
-     - MIM load on an early node, Cs 6.2 pF
-     - discharge bench k figures and lsb_3v3 (run); energy from the sweep (CI run at tt)
+     - MIM load on an early node; Cs 6.2 pF, of which 2.8 pF is thick-oxide gate so that k
+       follows the corners of the step charge
+     - discharge bench k figures and lsb_3v3 (signoff sim at tt and fast, extracted core: k_fit
+       0.00787 and 0.00805, lsb_3v3 26.0 and 26.5 mV); energy from the sweep (CI run at tt)
    * - DR3
      - up-shifter contention grows at slow and 3.3 V
      - serious
@@ -34,8 +36,9 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
    * - DR4
      - k not flat with VS at typical
      - serious
-     - stage after the MIM node free of crowbar, k_typ fitted at typical
-     - discharge bench k(V) (run); sweep err_typ (CI run, tt, slow and fast)
+     - every stage on VS free of crowbar, k_typ fitted at typical
+     - discharge bench k(V): k_spread 0.23 percent at tt and 0.43 percent at fast (signoff sim,
+       extracted core); sweep err_typ (CI run, tt, slow and fast)
    * - DR5
      - passive selector lags inside its dead band
      - serious
@@ -147,4 +150,5 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - merging the chains removes the cell that lsb_3v3 names
      - serious
      - the chains are one cell, tav_chains, which the lock's lsb_3v3 names
-     - discharge bench lsb_3v3 on the extracted tav_chains: 26.2 mV at tt, 28.6 mV at fast
+     - discharge bench lsb_3v3 on the extracted tav_chains: 26.0 mV at tt, 26.5 mV at fast
+       (signoff sim); the slow run stops numerically
