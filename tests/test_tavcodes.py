@@ -256,6 +256,17 @@ def test_point_needs_calibration_first():
     assert failed(run("point", "point_swapped"), "expected cal then store")
 
 
+def test_point_stopped_after_the_loss():
+    result = run("point", "point_stopped")
+    assert result.code == 0, result.stderr
+    assert result["n_cal"] == 25
+    assert result["n_3v0"] == 56
+
+
+def test_point_stopped_before_win_is_read():
+    assert failed(run("point", "point_stopped_early"), "before win is read")
+
+
 def race_answer(vin=1.8, v_end=1.25):
     step = 0
     while vin * (1 - K_CASE) ** (step + 1) >= v_end:

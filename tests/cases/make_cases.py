@@ -40,9 +40,11 @@ class Wave:
         return np.interp(times, t, v)
 
 
-def write(name, waves, header=None, end=None):
+def write(name, waves, header=None, end=None, stop=None):
     times = sorted({t for wave in waves.values() for t in wave.times()} | {end or 0.0})
     times = np.array(times)
+    if stop is not None:
+        times = np.append(times[times < stop - EDGE / 10], stop)
     names = header or {}
     columns = [times] + [wave.at(times) for wave in waves.values()]
     labels = ["time"] + [names.get(key, f"v({key})") for key in waves]
@@ -262,7 +264,7 @@ class Core:
         for _ in range(2):
             self.tick()
 
-    def convert(self, ratio, v_end, after=(1, 0, 1), setup=None, hold=None, glitch=False):
+    def convert(self, ratio, v_end, after=(1, 0, 1), setup=None, hold=None, glitch=False, cut=False):
         # CONV rises just after a tick, as the logic drives it
         setup = setup or {}
         hold = hold or {}
@@ -291,6 +293,8 @@ class Core:
                 self.waves["win"].pulse(self.t - setup.get(k, 0.6) * NS, self.t + hold.get(k, 1.2) * NS,
                                         high=self.rail)
             ticks.append(self.tick())
+        if cut:
+            return ticks
         self.waves["conv"].step(self.t - PERIOD + 0.5 * NS, 0.0)
         self.tick()
         return ticks
@@ -298,6 +302,10 @@ class Core:
     def write(self, name, header=None):
         self.waves["run"].step(self.t, 0.0)
         return write(name, self.waves, header=header, end=self.t + PERIOD)
+
+    def write_cut(self, name, end):
+        # End the trace with RUN and CONV still high, as a stopped transient does
+        return write(name, self.waves, stop=end)
 
 
 def flat(ratio):
@@ -317,7 +325,7 @@ def stepped(v):
     return 0.0060
 
 
-def point_case(name, order=("samp_cal", "samp_store"), n_cal=25, n_store=56):
+def point_case(name, order=("samp_cal", "samp_store"), n_cal=25, n_store=56, cut=None):
     core = Core()
     for signal in order:
         vin = 2.5 if signal == "samp_cal" else 3.0
@@ -325,6 +333,9 @@ def point_case(name, order=("samp_cal", "samp_store"), n_cal=25, n_store=56):
         core.sample(signal, 8, vin)
         # End voltage set so the conversion loses exactly at tick count
         v_end = vin * (1 - K_CASE) ** (count + 0.5)
+        if cut is not None and signal == order[-1]:
+            ticks = core.convert(flat(K_CASE), v_end, after=(), cut=True)
+            return core.write_cut(name, ticks[-1] + cut)
         core.convert(flat(K_CASE), v_end)
     return core.write(name)
 
@@ -414,6 +425,8 @@ def main():
     print("making core cases", file=sys.stderr)
     point_case("point_a")
     point_case("point_swapped", order=("samp_store", "samp_cal"))
+    point_case("point_stopped", cut=1.5 * NS)
+    point_case("point_stopped_early", cut=0.05 * NS)
     race_case("race_a", setup={2: 0.35, 40: 0.5}, hold={3: 0.8, 40: 0.45})
     race_case("race_b", setup={2: 0.5, 40: 0.35}, hold={3: 0.45, 40: 0.8})
     race_case("race_glitch", rail=1.32, glitch=True)
