@@ -39,15 +39,16 @@ save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
 * stop at the first tick that WIN loses in the calibration window
 stop when time > $&run_cal when time < $&cal_end when v(tick) > 0.6 when v(win) < 0.6
 tran 0.5n $&stop_time
-let loss = time[length(time) - 1]
+let last = length(time) - 1
+let loss = time[last]
 
 * end the calibration conversion 2 ns after its loss and move the store phase up
 * The sources are altered from the stop on, with the same steps that the deck gives after
 * cal_end, so a sample spends no time stepping past its code. A run whose loss falls outside
-* the window keeps the deck's timing and fails in tavcodes.
-if loss < stop_time - 1n
+* the window, or that ngspice ends early, is written as it is and fails in tavcodes.
+if loss < stop_time - 1n and v(tick)[last] > 0.6 and v(win)[last] < 0.6
   delete all
-  let level = v(vddl)[length(time) - 1]
+  let level = v(vddl)[last]
   let ended = loss + 2n
   let t1 = ended + 0.2n
   let t2 = ended + 20n
@@ -72,9 +73,10 @@ if loss < stop_time - 1n
   * stop 2 ns after the first tick that WIN loses in the store conversion
   stop when time > $&t14 when v(tick) > 0.6 when v(win) < 0.6
   resume
-  let loss = time[length(time) - 1]
+  let last = length(time) - 1
+  let loss = time[last]
   delete all
-  if loss < stop_time - 1n
+  if loss < stop_time - 1n and v(tick)[last] > 0.6 and v(win)[last] < 0.6
     let ended = loss + 2n
     stop when time > $&ended
     resume

@@ -391,3 +391,47 @@ cap corner while both MIM capacitors do, so a larger MIM share of the step charg
 one, is the way to a flatter k across corners. The 30 point samples also read no value in 24
 cases, because the extracted loop steps at about 13 ns and the bench's conversion windows were
 sized for 11 ns.
+
+Point windows for the extracted loop
+------------------------------------
+
+The point bench's conversion windows were sized for a loop at 11 ns a step. The extracted loop
+steps at 13.0 ns at typical, and up to 13.6 ns over the last steps before the loss, so the
+nominal run fitted its 2.5 V code of 71 into the first window with no tick to spare, and WIN
+was still high at all 94 ticks of the second window. The nominal codes are 71 at 2.5 V and 94
+at 3.0 V. Each window now holds the first tick (7 ns after RUN), 20 percent more steps than its
+code at the mean step of 13.05 ns, and two steps more, which gives 1160 and 1510 ns.
+
+A fixed window costs its full length in every sample, so the bench ends each conversion at its
+loss instead. ngspice stops at the first tick that WIN loses (`stop when`), the control script
+alters the PWL sources of RUN, CONV, SELECT and SAMP_STORE so that RUN falls 2 ns later and the
+store phase follows with the deck's own steps, and the transient ends 2 ns after the store
+conversion's loss. A copy with fixed windows read the same nominal codes. A sample whose loss
+falls outside its window keeps the deck's timing, and tavcodes then reports the conversion
+without a losing tick. The calibration sample is 100 ns, because VS settles to 0.02 mV of VCAL
+in that time. The store sample keeps 150 ns, because VS is still 0.7 mV short of VSTORE at its
+end.
+
+The runs below are `signoff sim signoff/tavsense.toml point --corner tt`, with three to eight
+runs sharing the machine's 8 cores.
+
+=================================  =========  ===========  =====  =====  ==========
+deck                               simulated  CPU seconds  n_cal  n_3v0  err_3v0_mv
+=================================  =========  ===========  =====  =====  ==========
+11 ns windows, nominal             2.68 us    321          71     none   none
+fixed 1160 and 1530 ns, nominal    3.15 us    400          71     94     +1.5
+stopped at each loss, nominal      2.63 us    344          71     94     +1.5
+stopped at each loss, sample 1     2.64 us    342          71     94     +1.5
+stopped at each loss, sample 2     2.70 us    352          74     97     +1.5
+=================================  =========  ===========  =====  =====  ==========
+
+The conversions take about 15 time points a nanosecond and the sample phases about 4, so the
+CPU time follows the number of steps converted. Only 2 percent of the time points sit at the
+0.5 ns print step, so a larger print step would save little, and it stays. A copy with an 80 ns
+calibration sample and 10 ns from each sample to CONV and from CONV to RUN was 60 ns shorter
+and saved under 1 percent of the time points. Its mismatch samples read the same codes, but its
+nominal read 95 at 3.0 V, because tick 94 came at VS = 1.43098 V, which won, where the kept
+deck's lost at 1.43096 V. That copy is not used.
+
+At 170 CPU-seconds a microsecond, as in CI, one sample costs about 7.5 CPU-minutes, and the 30
+samples of err_3v0_mismatch about 225. The two conversions alone are 2.2 us of that.
