@@ -403,7 +403,7 @@ at 3.0 V. Each window now holds the first tick (7 ns after RUN), 20 percent more
 code at the mean step of 13.05 ns, and two steps more, which gives 1160 and 1510 ns.
 
 A fixed window costs its full length in every sample, so the bench ends each conversion at its
-loss instead. ngspice stops at the first tick that WIN loses (`stop when`), the control script
+loss instead. ngspice stops at the first tick that WIN loses (``stop when``), the control script
 alters the PWL sources of RUN, CONV, SELECT and SAMP_STORE so that RUN falls 2 ns later and the
 store phase follows with the deck's own steps, and the transient ends 2 ns after the store
 conversion's loss. A copy with fixed windows read the same nominal codes. A sample whose loss
@@ -412,18 +412,20 @@ without a losing tick. The calibration sample is 100 ns, because VS settles to 0
 in that time. The store sample keeps 150 ns, because VS is still 0.7 mV short of VSTORE at its
 end.
 
-The runs below are `signoff sim signoff/tavsense.toml point --corner tt`, with three to eight
-runs sharing the machine's 8 cores.
+The runs below are ``signoff sim signoff/tavsense.toml point --corner tt``, with three to eight
+runs sharing the machine's 8 cores. Samples 20001 and 20002 are those of ``--seed 2``.
 
-=================================  =========  ===========  =====  =====  ==========
-deck                               simulated  CPU seconds  n_cal  n_3v0  err_3v0_mv
-=================================  =========  ===========  =====  =====  ==========
-11 ns windows, nominal             2.68 us    321          71     none   none
-fixed 1160 and 1530 ns, nominal    3.15 us    400          71     94     +1.5
-stopped at each loss, nominal      2.63 us    344          71     94     +1.5
-stopped at each loss, sample 1     2.64 us    342          71     94     +1.5
-stopped at each loss, sample 2     2.70 us    352          74     97     +1.5
-=================================  =========  ===========  =====  =====  ==========
+==================================  =========  ===========  =====  =====  ==========
+deck                                simulated  CPU seconds  n_cal  n_3v0  err_3v0_mv
+==================================  =========  ===========  =====  =====  ==========
+11 ns windows, nominal              2.68 us    321          71     none   none
+fixed 1160 and 1530 ns, nominal     3.15 us    400          71     94     +1.5
+stopped at each loss, nominal       2.63 us    328          71     94     +1.5
+stopped at each loss, sample 1      2.64 us    342          71     94     +1.5
+stopped at each loss, sample 2      2.70 us    352          74     97     +1.5
+stopped at each loss, sample 20001  2.57 us    335          69     92     +1.5
+stopped at each loss, sample 20002  2.68 us    352          73     95     -22.2
+==================================  =========  ===========  =====  =====  ==========
 
 The conversions take about 15 time points a nanosecond and the sample phases about 4, so the
 CPU time follows the number of steps converted. Only 2 percent of the time points sit at the
