@@ -413,7 +413,8 @@ in that time. The store sample keeps 150 ns, because VS is still 0.7 mV short of
 end.
 
 The runs below are ``signoff sim signoff/tavsense.toml point --corner tt``, with three to eight
-runs sharing the machine's 8 cores. Samples 20001 and 20002 are those of ``--seed 2``.
+runs sharing the machine's 8 cores. Samples 20001 and 20002 are those of ``--seed 2``,
+and 30001 and 30002 those of ``--seed 3``.
 
 ==================================  =========  ===========  =====  =====  ==========
 deck                                simulated  CPU seconds  n_cal  n_3v0  err_3v0_mv
@@ -425,6 +426,8 @@ stopped at each loss, sample 1      2.64 us    342          71     94     +1.5
 stopped at each loss, sample 2      2.70 us    352          74     97     +1.5
 stopped at each loss, sample 20001  2.57 us    335          69     92     +1.5
 stopped at each loss, sample 20002  2.68 us    352          73     95     -22.2
+stopped at each loss, sample 30001  2.69 us    351          73     96     +1.5
+stopped at each loss, sample 30002  2.64 us    346          72     95     +1.5
 ==================================  =========  ===========  =====  =====  ==========
 
 The conversions take about 15 time points a nanosecond and the sample phases about 4, so the
