@@ -759,35 +759,6 @@ def lshift():
                 weights={"X": 4.0, "XB": 4.0}).draw()
 
 
-def mutex():
-    ports, devices = read_cell("tav_mutex")
-
-    # sense side, left of the axis; the reference side mirrors it
-    pairs = {"XM1": "XM3", "XM2": "XM4", "XM7": "XM11", "XM8": "XM12", "XM9": "XM13", "XM10": "XM14",
-             "XM15": "XM19", "XM16": "XM20", "XM17": "XM21", "XM18": "XM22", "XM23": "XM25", "XM24": "XM26"}
-    by_name = {d.name: d for d in devices}
-    sense_lower = [n for n in pairs if not by_name[n].is_pmos]
-    sense_upper = [n for n in pairs if by_name[n].is_pmos]
-    paired = set(pairs) | set(pairs.values())
-
-    # done, capture and the CONV inverter share the rest
-    shared_lower = [d.name for d in devices if d.is_mos and not d.is_pmos and d.name not in paired]
-    shared_upper = [d.name for d in devices if d.is_mos and d.is_pmos and d.name not in paired]
-
-    # the sense side, a tap on the axis, the reference side, a tap and the shared block
-    # The shared block sits beside the reference side, because the reference edge sets DONE.
-    sense_lower, sense_upper = list(sense_lower), list(sense_upper)
-    reference_lower, reference_upper = [], []
-    lower = [sense_lower, [TAP], reference_lower, [TAP], list(shared_lower)]
-    upper = [sense_upper, [TAP], reference_upper, [TAP], list(shared_upper)]
-    links = [(sense_lower, reference_lower, pairs), (sense_upper, reference_upper, pairs)]
-
-    # the done path weighs most
-    weights = {"rreq": 6.0, "rb": 6.0, "o2": 5.0, "g2": 5.0, "doneb": 4.0, "donei": 4.0, "donei2": 3.0,
-               "n5": 3.0, "o1": 2.0, "g1": 2.0, "sreq": 2.0, "DONE": 2.0}
-    return Plan("tav_mutex", lower, upper, tap_every=16.0, links=links, weights=weights).draw()
-
-
 # chains, drawn compact
 
 METAL2_PIN = (10, 2)
@@ -1507,6 +1478,590 @@ def conflict(a, b):
 
 def chains():
     return Chains().draw()
+
+
+# mutex, drawn compact
+
+# sense devices and the reference devices that mirror them
+MUTEX_PAIRS = {"XM1": "XM3", "XM2": "XM4", "XM7": "XM11", "XM8": "XM12", "XM9": "XM13", "XM10": "XM14",
+               "XM15": "XM19", "XM16": "XM20", "XM17": "XM21", "XM18": "XM22", "XM23": "XM25", "XM24": "XM26"}
+MUTEX_NODES = {"rb": "sb", "rreq": "sreq", "n2": "n1", "n4": "n3", "g2": "g1", "o1": "o2", "o2": "o1"}
+THICK_GAP = 0.6        # hv active to lv active, across the ThickGateOx edge
+TRACK_GAP = 1.0        # least gap between two nets sharing a track
+TAP_GAP = 0.6          # a well tap to the next active, so that pSD encloses the PMOS by 0.18
+
+
+class Mutex:
+    """Both request sides mirrored about the arbiter, the done gate and the capture latch beside them."""
+
+    def __init__(self):
+        self.ports, devices = read_cell("tav_mutex")
+        self.by_name = {d.name: d for d in devices}
+        self.bare = {"n1", "n2", "n3", "n4", "n6", "k1", "k2", "k3", "k4"}
+
+        # long nets off the done path run on Metal3 over the rows; sreq reaches the done gate that way too
+        self.outer = {"g1", "ck", "ckb"}
+        self.branches = {"sreq": {"XM31"}}
+
+        # reference side from the arbiter outward, as (lower strips, upper strips, thick)
+        self.reference = [
+            ([["VSS", "XM26", "g2"]], [["o1", "XM25", "g2"]], False),
+            ([["VSS", "XM4", "rb"]], [["VDDA", "XM3", "rb"]], True),
+            ([["VSS", "XM13", "rreq", "XM14", "VSS"]], [["VDDA", "XM11", "n2", "XM12", "rreq"]], False, 0.0),
+        ]
+
+        # arbiter across the axis, symmetric in itself
+        lower = [[["o1", "XM17", "n3", "XM18", "VSS", "XM22", "n4", "XM21", "o2"]],
+                 [["VSS", "XM18", "n3", "XM17", "o1"], ["o2", "XM21", "n4", "XM22", "VSS"]],
+                 [["o1", "XM17", "n3", "XM18", "VSS"], ["VSS", "XM22", "n4", "XM21", "o2"]]]
+        upper = [[["VDDA", "XM15", "o1", "XM16", "VDDA", "XM20", "o2", "XM19", "VDDA"]],
+                 [["VDDA", "XM16", "o1", "XM15", "VDDA", "XM19", "o2", "XM20", "VDDA"]],
+                 [["VDDA", "XM15", "o1", "XM16", "VDDA"], ["VDDA", "XM20", "o2", "XM19", "VDDA"]],
+                 [["VDDA", "XM16", "o1", "XM15", "VDDA"], ["VDDA", "XM19", "o2", "XM20", "VDDA"]]]
+        self.arbiter = [(low, up) for low in lower for up in upper]
+
+        # the CONV inverter left of the sense side
+        self.conv = ([["convb", "XM6", "VSS"]], [["convb", "XM5", "VDDA"]])
+
+        # done gate, keeper and done inverters, then the capture latch, right of the reference side
+        self.shared = [
+            ([["n5", "XM29", "VSS", "XM28", "n5", "XM27", "doneb", "XM35", "VSS", "XM33", "donei"]],
+             [["VDDA", "XM30", "n6", "XM31", "doneb", "XM34", "VDDA", "XM32", "donei"]]),
+            ([["donei2", "XM39", "VSS", "XM37", "DONE"]], [["donei2", "XM38", "VDDA", "XM36", "DONE"]]),
+            ([["ck", "XM41", "VSS", "XM43", "ckb"]], [["ck", "XM40", "VDDA", "XM42", "ckb"]]),
+            ([["g1", "XM44", "mst", "XM57", "k2", "XM49", "VSS", "XM47", "mstb", "XM50", "slv", "XM59", "k4",
+               "XM55", "VSS", "XM53", "WIN"]],
+             [["g1", "XM45", "mst", "XM56", "k1", "XM48", "VDDA", "XM46", "mstb", "XM51", "slv", "XM58", "k3",
+               "XM54", "VDDA", "XM52", "WIN"]]),
+        ]
+        listed = set()
+        for lower, upper, *rest in self.reference + self.arbiter + [self.conv] + self.shared:
+            for sequence in lower + upper:
+                listed |= set(sequence[1::2])
+        listed |= {sense for sense, reference in MUTEX_PAIRS.items() if reference in listed}
+        missing = set(self.by_name) - listed
+        if missing:
+            sys.exit(f"draw: tav_mutex leaves out {sorted(missing)}")
+
+        # the done path weighs most in the track choice
+        self.weights = {"rb": 8.0, "rreq": 5.0, "g2": 5.0, "o2": 3.0, "doneb": 3.0, "donei": 2.5, "donei2": 2.5,
+                        "DONE": 1.5, "o1": 1.5, "n5": 1.5, "sb": 1.5, "sreq": 1.5, "g1": 1.0}
+
+    def strip(self, sequence):
+        return Strip(sequence, self.by_name, self.bare)
+
+    @staticmethod
+    def sensed(sequence):
+        """The sense-side sequence that mirrors a reference-side one."""
+        names = {reference: sense for sense, reference in MUTEX_PAIRS.items()}
+        mirrored = []
+        for k, item in enumerate(reversed(sequence)):
+            mirrored.append(names[item] if k % 2 else MUTEX_NODES.get(item, item))
+        return mirrored
+
+    def place(self):
+        """Strips of both rows as (strip, x), the axis at x = 0, and the thick-oxide spans."""
+        lower, upper, thick = [], [], []
+
+        def lay(sequences, x0, row):
+            x = x0
+            for sequence in sequences:
+                strip = self.strip(sequence)
+                row.append((strip, x))
+                x += strip.length + 0.4
+            return x - 0.4
+
+        # arbiter: the variant and gap that give the shortest track order
+        best = None
+        for lows, ups in self.arbiter:
+            for gap in (0.4, 0.6, 0.8, 1.0, 1.2, 1.4):
+                rows = []
+                for sequences in (lows, ups):
+                    strips = [self.strip(s) for s in sequences]
+                    if len(strips) == 1:
+                        rows.append([(strips[0], snap(-strips[0].length / 2))])
+                    else:
+                        rows.append([(strips[0], snap(-gap / 2 - strips[0].length)), (strips[1], snap(gap / 2))])
+                cost = self.order_cost(*rows)
+                if best is None or cost < best[0]:
+                    best = (cost, rows)
+        lower += best[1][0]
+        upper += best[1][1]
+        edge = max(x + s.length for s, x in lower + upper)
+
+        # reference side outward, the sense side its mirror image
+        x = edge + 0.4
+        was_thick = False
+        for k, (lows, ups, is_thick, *fixed) in enumerate(self.reference):
+            if is_thick != was_thick:
+                x += THICK_GAP - 0.4
+            shift = fixed[0] if fixed else self.shift(lows, ups)
+            end = max(lay(lows, x + max(0.0, -shift), lower), lay(ups, x + max(0.0, shift), upper))
+            for sequences, row, start in ((lows, lower, x + max(0.0, -shift)), (ups, upper, x + max(0.0, shift))):
+                xs = start
+                for sequence in sequences:
+                    strip = self.strip(self.sensed(sequence))
+                    row.append((strip, snap(-xs - strip.length)))
+                    xs += strip.length + 0.4
+            if is_thick:
+                thick.append((x, end))
+                thick.append((-end, -x))
+            was_thick = is_thick
+            x = end + 0.4
+
+        # taps between the request sides and the rest
+        x += TAP_GAP - 0.4 + 0.15
+        self.taps = [x, -x]
+        x += 0.15 + TAP_GAP
+
+        # shared part to the right, the CONV inverter to the left
+        for lows, ups in self.shared:
+            shift = self.shift(lows, ups)
+            x = max(lay(lows, x + max(0.0, -shift), lower), lay(ups, x + max(0.0, shift), upper)) + 0.4
+        x += TAP_GAP - 0.4 + 0.15
+        self.taps.append(x)
+        self.right = x + 0.15
+        x = -self.taps[0] - 0.15 - TAP_GAP
+        for lows, ups in [self.conv]:
+            strips = [self.strip(s) for s in lows + ups]
+            length = max(s.length for s in strips)
+            lay(lows, x - length, lower)
+            lay(ups, x - length, upper)
+            x -= length + 0.4
+        x -= TAP_GAP - 0.4 + 0.15
+        self.taps.append(x)
+        self.left = x - 0.15
+        return lower, upper, thick
+
+    def shift(self, lows, ups):
+        """Offset of the upper strips of a block against the lower ones that gives the shortest track order."""
+        best = None
+        for step in range(-50, 51):
+            shift = step * 0.04
+            rows = []
+            for sequences, start in ((lows, max(0.0, -shift)), (ups, max(0.0, shift))):
+                row = []
+                x = start
+                for sequence in sequences:
+                    strip = self.strip(sequence)
+                    row.append((strip, snap(x)))
+                    x += strip.length + 0.4
+                rows.append(row)
+            cost = self.order_cost(*rows) + 0.3 * abs(shift)
+            if best is None or cost < best[0]:
+                best = (cost, shift)
+        return best[1]
+
+    def sites(self, strips, row):
+        """Terminals of a row as (net, x, kind, device), rail contacts left out."""
+        rail = "VSS" if row == "lower" else "VDDA"
+        sites = []
+        for strip, x in strips:
+            for k, net in enumerate(strip.nodes):
+                if strip.contacted[k] and net != rail:
+                    sites.append((net, snap(x + strip.contact_x(k)), "diffusion", None))
+            for device, gate in zip(strip.devices, strip.gates):
+                sites.append((device.nets[1], snap(x + gate + device.length / 2), "gate", device.name))
+        return sites
+
+    def side(self, net, row, device):
+        """Which outer track a terminal takes, or None for the channel."""
+        if net in self.outer:
+            return "top" if row == "upper" else "bottom"
+        if device in self.branches.get(net, ()):
+            return "top"
+        return None
+
+    def bridges(self, lower, upper):
+        """Gates of one net in both rows joined by poly across the channel, as (net, lower x, upper x).
+
+        A pair that is not level gets a jog in the middle of the channel, and no other bridge may stand
+        within half a micron of the jog.
+        """
+        below = [(n, sx) for n, sx, k, d in self.sites(lower, "lower") if k == "gate" and not self.side(n, "lower", d)]
+        above = [(n, sx) for n, sx, k, d in self.sites(upper, "upper") if k == "gate" and not self.side(n, "upper", d)]
+        candidates = sorted((-self.weight(a), abs(xa - xb), a, xa, xb) for a, xa in below for b, xb in above
+                            if a == b and abs(xa - xb) < 0.9)
+        chosen = []
+        space = 0.48 - 1e-6
+        for weight, distance, net, xa, xb in candidates:
+            if any(xa == ca or xb == cb for n, ca, cb in chosen):
+                continue
+            low, high = min(xa, xb) - space, max(xa, xb) + space
+            if any(distance > 0.06 and (low < ca < high or low < cb < high) for n, ca, cb in chosen):
+                continue
+            if any(abs(ca - cb) > 0.06 and min(ca, cb) - space < x < max(ca, cb) + space
+                   for n, ca, cb in chosen for x in (xa, xb)):
+                continue
+            chosen.append((net, xa, xb))
+        return chosen
+
+    def constraints(self, lower, upper):
+        """Pairs (a, b) where a lower terminal of net a stands under an upper terminal of net b."""
+        half = {"gate": 0.13, "diffusion": 0.105}
+        joined = {(net, xb) for net, xa, xb in self.bridges(lower, upper)}
+        below = [(n, sx, k) for n, sx, k, d in self.sites(lower, "lower") if not self.side(n, "lower", d)]
+        above = [(n, sx, k) for n, sx, k, d in self.sites(upper, "upper") if not self.side(n, "upper", d)
+                 and (n, sx) not in joined]
+        return {(a, b) for a, xa, ka in below for b, xb, kb in above
+                if a != b and abs(xa - xb) < half[ka] + half[kb] + 0.18 - 1e-6}
+
+    @classmethod
+    def levels(cls, pairs):
+        """Longest chain of the track order, or None for a cycle."""
+        edges = {}
+        for a, b in pairs:
+            edges.setdefault(a, set()).add(b)
+        depth = {}
+
+        def longest(net, stack):
+            if net in stack:
+                raise ValueError
+            if net not in depth:
+                depth[net] = 1 + max([longest(o, stack | {net}) for o in edges.get(net, ())] + [0])
+            return depth[net]
+        try:
+            return max([longest(net, frozenset()) for net in edges] + [1])
+        except ValueError:
+            return None
+
+    def order_cost(self, lower, upper):
+        pairs = self.constraints(lower, upper)
+        levels = self.levels(pairs)
+        width = max(x + s.length for s, x in lower + upper) - min(x for s, x in lower + upper)
+        bridges = len(self.bridges(lower, upper))
+        return (1000.0 if levels is None else 5.0 * levels) + len(pairs) + 0.3 * width - 3.0 * bridges
+
+    # channel
+
+    @staticmethod
+    def clusters(points):
+        """Points of one net grouped where neighbours lie within 0.45 um."""
+        groups = []
+        for point in sorted(points):
+            if groups and point[0] - groups[-1][-1][0] <= 0.45:
+                groups[-1].append(point)
+            else:
+                groups.append([point])
+        return groups
+
+    def shapes(self, points, track, height):
+        """Metal1 of one net in the channel on a given track, as (x, half width, bottom, top)."""
+        for group in self.clusters(points):
+            xa, xb = group[0][0], group[-1][0]
+            yield (xa + xb) / 2, (xb - xa) / 2 + 0.105, track - 0.145, track + 0.145
+            for x, kind, row in group:
+                if row == "lower":
+                    if kind == "gate":
+                        yield x, 0.13, 0.30, 0.70
+                    yield x, 0.105, 0.0, track
+                else:
+                    if kind == "gate":
+                        yield x, 0.13, height - 0.70, height - 0.30
+                    yield x, 0.105, track, height
+
+    @staticmethod
+    def layer(y):
+        return METAL3 if round((y - 0.55) / CHANNEL_PITCH) % 2 == 0 else METAL2
+
+    def weight(self, net):
+        net = net.split("#")[0]
+        return self.weights.get(net, 0.5 if net in SUPPLIES else 1.0)
+
+    def channel(self, points, pairs, risers):
+        """Pick the lowest channel that routes, and a track for every net, by randomised greedy orders."""
+        nets = sorted(points)
+        spans = {net: (min(p[0] for p in points[net]), max(p[0] for p in points[net])) for net in nets}
+        single = {net for net in nets if len(self.clusters(points[net])) == 1}
+        generator = random.Random(1)
+        base = {net: net.split("#")[0] for net in nets}
+        edges = [(a, b) for a in nets for b in nets if (base[a], base[b]) in pairs and base[a] != base[b]]
+
+        def chain(net, step, seen=frozenset()):
+            ends = [b if step > 0 else a for a, b in edges if (a if step > 0 else b) == net]
+            return max([1 + chain(o, step, seen | {net}) for o in ends if o not in seen] + [0])
+        below = {net: chain(net, -1) for net in nets}
+        above = {net: chain(net, 1) for net in nets}
+        for k in range(40):
+            height = snap(1.9 + k * 0.1)
+            ys = [snap(0.55 + j * CHANNEL_PITCH) for j in range(30)]
+            ys = [y for y in ys if y <= height - 0.55 + 1e-6]
+            shapes = {(net, y): list(self.shapes(points[net], y, height)) for net in nets for y in ys}
+            near = {net: [o for o in nets if o != net and spans[o][0] - spans[net][1] < 1.5
+                          and spans[net][0] - spans[o][1] < 1.5] for net in nets}
+            clear = {}
+
+            def apart(a, ya, b, yb):
+                key = (a, ya, b, yb)
+                if a.split("#")[0] == b.split("#")[0]:
+                    return True
+                if key not in clear:
+                    clear[key] = not any(conflict(p, q) for p in shapes[(a, ya)] for q in shapes[(b, yb)])
+                    if clear[key] and ya == yb and a not in single and b not in single:
+                        low, high = spans[a]
+                        clear[key] = low - spans[b][1] > TRACK_GAP or spans[b][0] - high > TRACK_GAP
+                return clear[key]
+
+            def stub_cost(net, y):
+                total = 0.0
+                for x, kind, row in points[net]:
+                    total += (y if row == "lower" else height - y)
+                if net not in single:
+                    total += spans[net][1] - spans[net][0]
+                return self.weight(net) * total
+
+            def coupling(net, y, chosen):
+                total = 0.0
+                for other in near[net]:
+                    if other in chosen and abs(chosen[other] - y) < 1.01 * CHANNEL_PITCH:
+                        overlap = min(spans[net][1], spans[other][1]) - max(spans[net][0], spans[other][0])
+                        total += 0.5 * (self.weight(net) + self.weight(other)) * max(0.0, overlap)
+                return total
+
+            # a net keeps room for the chains of nets that must pass below and above it; on the outermost
+            # tracks its vias and Metal2 keep clear of the outer risers, which start there
+            allowed = {net: ys[below[net]:len(ys) - above[net]] for net in nets}
+            for net in nets:
+                if net in single:
+                    continue
+                vias = [group[0][0] for group in self.clusters(points[net])]
+                low, high = spans[net][0] - 0.15, max(spans[net][1] + 0.15, spans[net][0] + 0.6)
+
+                def free(y, side):
+                    if self.layer(y) == METAL2:
+                        return all(x < low - 0.31 or x > high + 0.31 for x in risers[side])
+                    return all(abs(x - v) >= 0.61 for x in risers[side] for v in vias)
+                allowed[net] = [y for y in allowed[net] if (y != ys[0] or free(y, "bottom"))
+                                and (y != ys[-1] or free(y, "top"))]
+            best = None
+            order = sorted(nets, key=lambda n: -self.weight(n))
+            for attempt in range(300):
+                if attempt:
+                    order = sorted(nets, key=lambda n: -self.weight(n) * generator.uniform(0.3, 1.7))
+                chosen = {}
+                for net in order:
+                    options = [y for y in allowed[net] if all(apart(net, y, o, chosen[o]) for o in near[net] if o in chosen)]
+                    if not options:
+                        break
+                    chosen[net] = min(options, key=lambda y: stub_cost(net, y) + coupling(net, y, chosen))
+                if len(chosen) < len(nets):
+                    continue
+
+                # move nets one at a time while that lowers the cost
+                for sweep in range(3):
+                    for net in order:
+                        others = {o: y for o, y in chosen.items() if o != net}
+                        options = [y for y in allowed[net] if all(apart(net, y, o, others[o]) for o in near[net]
+                                                                  if o in others)]
+                        chosen[net] = min(options, key=lambda y: stub_cost(net, y) + coupling(net, y, others))
+                cost = sum(stub_cost(n, y) + 0.5 * coupling(n, y, chosen) for n, y in chosen.items())
+                if best is None or cost < best[0]:
+                    best = (cost, dict(chosen))
+            if best is not None:
+                print(f"draw: tav_mutex channel {height:.2f} um, {len(set(best[1].values()))} tracks, "
+                      f"cost {best[0]:.1f}")
+                return height, best[1], spans, single
+        sys.exit("draw: no channel fits tav_mutex")
+
+    def draw(self):
+        layout = Layout("tav_mutex")
+        canvas = layout.canvas
+        lower, upper, thick = self.place()
+        lower_depth = max(s.widest() for s, x in lower)
+        upper_depth = max(s.widest() for s, x in upper)
+        lower_rail = -lower_depth - 0.35 - RAIL / 2
+        upper_rail = -upper_depth - 0.35 - RAIL / 2
+
+        # channel points of every net; gates tied low take VSS from the nearest VSS contact
+        points = {}
+        outside = {}
+        bridges = self.bridges(lower, upper)
+        joined = {(net, xb) for net, xa, xb in bridges}
+        for row, strips in (("lower", lower), ("upper", upper)):
+            for net, sx, kind, device in self.sites(strips, row):
+                side = self.side(net, row, device)
+                if row == "upper" and (net, sx) in joined:
+                    continue
+                if side:
+                    outside.setdefault((net, side), []).append((sx, kind, row))
+                else:
+                    points.setdefault(net, []).append((sx, kind, row))
+
+        # an outer net crosses the channel at its inverter columns; a branch leaves from the nearest upper point
+        for net in self.outer:
+            own = points.pop(net, []) + outside.get((net, "top"), []) + outside.get((net, "bottom"), [])
+            columns = [(p, q) for p in own for q in own if p[2] == "lower" and q[2] == "upper" and abs(p[0] - q[0]) < 0.1]
+            if not columns:
+                sys.exit(f"draw: outer net {net} of tav_mutex has no column across the channel")
+            for k, (p, q) in enumerate(columns):
+                points[f"{net}#{k}"] = [p, q]
+        for net in self.branches:
+            top = outside[(net, "top")]
+            bridge = min((p for p in points[net] if p[2] == "upper"), key=lambda p: min(abs(p[0] - q[0]) for q in top))
+            top.append(bridge)
+        if "VSS" in points:
+            gates = [p[0] for p in points["VSS"]]
+            contacts = [snap(sx) for strip, x in lower for net, sx, kind in strip.sites(x)
+                        if net == "VSS" and kind == "diffusion"]
+            points["VSS"].append((min(contacts, key=lambda c: min(abs(c - g) for g in gates)), "supply", "lower"))
+        points = {net: p for net, p in points.items() if len(p) > 1}
+
+        # a net that would close a cycle of the track order takes one track a row, joined where both rows meet it
+        pairs = self.constraints(lower, upper)
+        edges = {}
+        for a, b in pairs:
+            edges.setdefault(a, set()).add(b)
+
+        def reaches(start, goal, seen):
+            for other in edges.get(start, ()):
+                if other == goal or (other not in seen and reaches(other, goal, seen | {other})):
+                    return True
+            return False
+        cycle = sorted(net for net in edges if reaches(net, net, frozenset()))
+        split = [net for net in cycle if any(q[2] != p[2] and abs(q[0] - p[0]) < 0.1
+                                              for p in points[net] for q in points[net])]
+        print(f"draw: tav_mutex nets in a cycle {cycle}, split {split}")
+        for net in split:
+            own = points.pop(net)
+            columns = [p for p in own if any(q[2] != p[2] and abs(q[0] - p[0]) < 0.1 for q in own)]
+            for row in ("lower", "upper"):
+                points[f"{net}#{row}"] = sorted(set([p for p in own if p[2] == row] + columns))
+        self.points = points
+        risers = {side: [p[0] for (net, where), own in outside.items() if where == side for p in own]
+                  for side in ("top", "bottom")}
+        height, tracks, spans, single = self.channel(points, pairs, risers)
+        self.outside = outside
+
+        def lower_y(local):
+            return local
+
+        def upper_y(local):
+            return height - local
+
+        # rows
+        terminals = []
+        for strips, fy, rail_net, rail, row in ((lower, lower_y, "VSS", lower_rail, "lower"),
+                                                 (upper, upper_y, "VDDA", upper_rail, "upper")):
+            for strip, x in strips:
+                for t in draw_strip(canvas, strip, x, fy, rail_net, rail):
+                    if t.net == "rail gate":
+                        t.net = rail_net
+                    t.row, t.y = row, fy(t.y)
+                    terminals.append(t)
+
+        # poly joins the gates that stand above one another
+        for net, xa, xb in bridges:
+            if abs(xb - xa) < 0.06:
+                canvas.box(GATPOLY, xa - 0.15, lower_y(0.5), xa + 0.15, upper_y(0.5))
+                continue
+            middle = height / 2
+            canvas.box(GATPOLY, xa - 0.15, lower_y(0.5), xa + 0.15, middle + 0.15)
+            canvas.box(GATPOLY, min(xa, xb) - 0.15, middle - 0.15, max(xa, xb) + 0.15, middle + 0.15)
+            canvas.box(GATPOLY, xb - 0.15, middle - 0.15, xb + 0.15, upper_y(0.5))
+
+        # taps at the ends and outside the thick inputs
+        for x in self.taps:
+            draw_well_tap(canvas, x, lower_y, lower_rail, substrate=True)
+            draw_well_tap(canvas, x, upper_y, upper_rail, substrate=False)
+
+        # rails, well, p+ implant between the well taps, thick oxide over the inputs
+        for y in (lower_y(lower_rail), upper_y(upper_rail)):
+            canvas.box(METAL1, self.left, y - RAIL / 2, self.right, y + RAIL / 2)
+        canvas.box(NWELL, self.left - 0.62, upper_y(0.62), self.right + 0.62, upper_y(-upper_depth - 0.62))
+        taps = sorted(self.taps)
+        for xa, xb in zip(taps, taps[1:]):
+            canvas.box(PSD, xa + 0.45, upper_y(0.45), xb - 0.45, upper_y(-upper_depth - 0.45))
+        for xa, xb in thick:
+            canvas.box(THICKGATEOX, xa - 0.3, lower_y(-lower_depth - 0.6), xb + 0.3, upper_y(-upper_depth - 0.5))
+
+        # channel wiring: a Metal1 stub from every terminal to its track, joined on Metal1 where close
+        reached = {}
+        for net in tracks:
+            for t in terminals:
+                if t.net != net.split("#")[0]:
+                    continue
+                if not any(abs(t.x - p[0]) < 4e-3 and t.row == p[2] and (p[1] == "supply") == (t.kind == "supply")
+                           for p in points[net]):
+                    continue
+                y = tracks[net]
+                if t.row == "lower":
+                    canvas.box(METAL1, t.x - 0.105, t.y - 0.05, t.x + 0.105, max(y + 0.145, t.y))
+                else:
+                    canvas.box(METAL1, t.x - 0.105, min(y - 0.145, t.y), t.x + 0.105, t.y + 0.05)
+                reached.setdefault(net, []).append(t)
+        for net, own in reached.items():
+            y = tracks[net]
+            groups = self.clusters([(t.x, t.kind, t.row) for t in own])
+            for group in groups:
+                xa, xb = group[0][0], group[-1][0]
+                canvas.box(METAL1, xa - 0.105, y - 0.145, xb + 0.105, y + 0.145)
+                if net in single:
+                    continue
+                canvas.square(VIA1, xa, y, VIA)
+                if self.layer(y) == METAL3:
+                    canvas.box(METAL2, xa - 0.3, y - 0.13, xa + 0.3, y + 0.13)
+                    canvas.square(VIA2, xa, y, VIA)
+            if net not in single:
+                low, high = groups[0][0][0], groups[-1][0][0]
+                canvas.box(self.layer(y), low - 0.15, y - 0.12, max(high + 0.15, low + 0.6), y + 0.12)
+
+        # outer nets: Metal2 risers from the terminals to Metal3 tracks over the rows
+        levels = {"top": [snap(height + 0.55 + k * 0.6) for k in range(3)],
+                  "bottom": [snap(-0.45 - k * 0.6) for k in range(3)]}
+        taken = {}
+        for (net, side), own in sorted(outside.items(), key=lambda item: min(p[0] for p in item[1])):
+            low, high = min(p[0] for p in own), max(p[0] for p in own)
+            y = next((y for y in levels[side] if all(low - b > TRACK_GAP or a - high > TRACK_GAP
+                                                     for a, b in taken.get(y, []))), None)
+            if y is None:
+                sys.exit(f"draw: no outer track for {net} of tav_mutex")
+            taken.setdefault(y, []).append((low, high))
+            for x, kind, row in own:
+                t = next(t for t in terminals if t.net == net and t.row == row and abs(t.x - x) < 4e-3
+                         and (t.kind == "gate") == (kind == "gate"))
+                if kind == "gate":
+                    via_y = lower_y(0.5) if row == "lower" else upper_y(0.5)
+                else:
+                    via_y = t.y - 0.145 if row == "lower" else t.y + 0.145
+                    canvas.box(METAL1, t.x - 0.105, via_y - 0.145, t.x + 0.105, via_y + 0.145)
+                canvas.square(VIA1, t.x, via_y, VIA)
+                bottom, top = min(via_y, y) - 0.145, max(via_y, y) + 0.145
+
+                # a short riser grows away from the channel to the least Metal2 area
+                if top - bottom < 0.75:
+                    if side == "top":
+                        top = bottom + 0.75
+                    else:
+                        bottom = top - 0.75
+                canvas.box(METAL2, t.x - 0.1, bottom, t.x + 0.1, top)
+                canvas.square(VIA2, t.x, y, VIA)
+            canvas.box(METAL3, low - 0.15, y - 0.12, max(high + 0.15, low + 0.6), y + 0.12)
+
+        # ports
+        for net, y, layer in (("VSS", lower_y(lower_rail), METAL1), ("VDDA", upper_y(upper_rail), METAL1)):
+            canvas.box(METAL1_PIN, self.left + 0.2, y - 0.1, self.left + 0.5, y + 0.1)
+            canvas.label(METAL1_TEXT, net, self.left + 0.35, y)
+        for net in ("SENSE", "REF", "CONV", "WIN", "DONE"):
+            if net not in tracks:
+                x = next(xa for n, xa, xb in bridges if n == net)
+                canvas.box(METAL1_PIN, x - 0.08, lower_y(0.42), x + 0.08, lower_y(0.58))
+                canvas.label(METAL1_TEXT, net, x, lower_y(0.5))
+                continue
+            y = tracks[net]
+            x = min(p[0] for p in points[net])
+            if net in single:
+                pin, text = METAL1_PIN, METAL1_TEXT
+            elif self.layer(y) == METAL2:
+                pin, text = METAL2_PIN, METAL2_TEXT
+            else:
+                pin, text = METAL3_PIN, METAL3_TEXT
+            canvas.box(pin, x - 0.08, y - 0.1, x + 0.08, y + 0.1)
+            canvas.label(text, net, x, y)
+        return layout
+
+
+def mutex():
+    return Mutex().draw()
 
 
 def write(layout):
