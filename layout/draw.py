@@ -1503,6 +1503,9 @@ class Mutex:
         self.outer = {"g1", "ck", "ckb"}
         self.branches = {"sreq": {"XM31"}}
 
+        # the input stage outputs join their gates on Metal1 inside each row, with poly across the channel
+        self.bars = {"rb", "sb"}
+
         # reference side from the arbiter outward, as (lower strips, upper strips, thick)
         self.reference = [
             ([["VSS", "XM26", "g2"]], [["o1", "XM25", "g2"]], False),
@@ -1609,19 +1612,22 @@ class Mutex:
             was_thick = is_thick
             x = end + 0.4
 
-        # taps between the request sides and the rest
-        x += TAP_GAP - 0.4 + 0.15
-        self.taps = [x, -x]
-        x += 0.15 + TAP_GAP
-
-        # shared part to the right, the CONV inverter to the left
-        for lows, ups in self.shared:
+        # the done gate right beside the reference requests, then a tap and the rest of the shared part
+        sense_tap = -(x - 0.4 + TAP_GAP + 0.15)
+        self.taps = [sense_tap]
+        for k, (lows, ups) in enumerate(self.shared):
             shift = self.shift(lows, ups)
             x = max(lay(lows, x + max(0.0, -shift), lower), lay(ups, x + max(0.0, shift), upper)) + 0.4
+            if k == 0:
+                x += TAP_GAP - 0.4 + 0.15
+                self.taps.append(x)
+                x += 0.15 + TAP_GAP
         x += TAP_GAP - 0.4 + 0.15
         self.taps.append(x)
         self.right = x + 0.15
-        x = -self.taps[0] - 0.15 - TAP_GAP
+
+        # the CONV inverter left of the sense requests, past a tap
+        x = sense_tap - 0.15 - TAP_GAP
         for lows, ups in [self.conv]:
             strips = [self.strip(s) for s in lows + ups]
             length = max(s.length for s in strips)
@@ -1818,9 +1824,16 @@ class Mutex:
                         total += 0.5 * (self.weight(net) + self.weight(other)) * max(0.0, overlap)
                 return total
 
+            # no net may touch the Metal1 bars along the gate pads
+            fixed = []
+            for net, row, xa, xb in self.bar_list:
+                y0, y1 = (0.0, 0.70) if row == "lower" else (height - 0.70, height)
+                fixed.append(((xa + xb) / 2, (xb - xa) / 2 + 0.13, y0, y1))
+
             # a net keeps room for the chains of nets that must pass below and above it; on the outermost
             # tracks its vias and Metal2 keep clear of the outer risers, which start there
-            allowed = {net: ys[below[net]:len(ys) - above[net]] for net in nets}
+            allowed = {net: [y for y in ys[below[net]:len(ys) - above[net]]
+                             if not any(conflict(p, f) for p in shapes[(net, y)] for f in fixed)] for net in nets}
             for net in nets:
                 if net in single:
                     continue
@@ -1926,6 +1939,16 @@ class Mutex:
             columns = [p for p in own if any(q[2] != p[2] and abs(q[0] - p[0]) < 0.1 for q in own)]
             for row in ("lower", "upper"):
                 points[f"{net}#{row}"] = sorted(set([p for p in own if p[2] == row] + columns))
+        # bars of Metal1 along the gate pads, in place of a channel track
+        self.bar_list = []
+        for net in self.bars:
+            bridge = next(((xa, xb) for n, xa, xb in bridges if n == net), None)
+            own = points.pop(net, [])
+            lows = sorted(p[0] for p in own if p[2] == "lower")
+            ups = sorted([p[0] for p in own if p[2] == "upper"] + ([bridge[1]] if bridge else []))
+            if bridge is None or len(lows) != 2 or len(ups) != 2:
+                sys.exit(f"draw: {net} of tav_mutex cannot be joined along its rows")
+            self.bar_list += [(net, "lower", lows[0], lows[1]), (net, "upper", ups[0], ups[1])]
         self.points = points
         risers = {side: [p[0] for (net, where), own in outside.items() if where == side for p in own]
                   for side in ("top", "bottom")}
@@ -2004,6 +2027,14 @@ class Mutex:
             if net not in single:
                 low, high = groups[0][0][0], groups[-1][0][0]
                 canvas.box(self.layer(y), low - 0.15, y - 0.12, max(high + 0.15, low + 0.6), y + 0.12)
+
+        # bars along the gate pads, each drain stub rising to its bar
+        for net, row, xa, xb in self.bar_list:
+            fy = lower_y if row == "lower" else upper_y
+            canvas.box(METAL1, xa - 0.105, fy(0.30), xb + 0.105, fy(0.70))
+            for t in terminals:
+                if t.net == net and t.row == row and t.kind == "diffusion" and min(abs(t.x - xa), abs(t.x - xb)) < 4e-3:
+                    canvas.box(METAL1, t.x - 0.105, t.y, t.x + 0.105, fy(0.70))
 
         # outer nets: Metal2 risers from the terminals to Metal3 tracks over the rows
         levels = {"top": [snap(height + 0.55 + k * 0.6) for k in range(3)],
