@@ -1686,8 +1686,9 @@ class Mutex:
         """
         below = [(n, sx) for n, sx, k, d in self.sites(lower, "lower") if k == "gate" and not self.side(n, "lower", d)]
         above = [(n, sx) for n, sx, k, d in self.sites(upper, "upper") if k == "gate" and not self.side(n, "upper", d)]
-        candidates = sorted((-self.weight(a), abs(xa - xb), a, xa, xb) for a, xa in below for b, xb in above
-                            if a == b and abs(xa - xb) < 0.9)
+        mirror = {**MUTEX_NODES, **{v: k for k, v in MUTEX_NODES.items()}}
+        candidates = sorted((-max(self.weight(a), self.weight(mirror.get(a, a))), abs(xa - xb), a, xa, xb)
+                            for a, xa in below for b, xb in above if a == b and abs(xa - xb) < 1.0)
         chosen = []
         space = 0.48 - 1e-6
         for weight, distance, net, xa, xb in candidates:
@@ -1828,12 +1829,18 @@ class Mutex:
             fixed = []
             for net, row, xa, xb in self.bar_list:
                 y0, y1 = (0.0, 0.70) if row == "lower" else (height - 0.70, height)
-                fixed.append(((xa + xb) / 2, (xb - xa) / 2 + 0.13, y0, y1))
+                fixed.append((net, ((xa + xb) / 2, (xb - xa) / 2 + 0.13, y0, y1)))
+
+            # nor the gate pads of the poly bridges, which stay whether or not the channel reaches them
+            for net, xa, xb in self.bridge_list:
+                fixed.append((net, (xa, 0.13, 0.30, 0.70)))
+                fixed.append((net, (xb, 0.13, height - 0.70, height - 0.30)))
 
             # a net keeps room for the chains of nets that must pass below and above it; on the outermost
             # tracks its vias and Metal2 keep clear of the outer risers, which start there
             allowed = {net: [y for y in ys[below[net]:len(ys) - above[net]]
-                             if not any(conflict(p, f) for p in shapes[(net, y)] for f in fixed)] for net in nets}
+                             if not any(conflict(p, f) for p in shapes[(net, y)] for owner, f in fixed
+                                        if owner != base[net])] for net in nets}
             for net in nets:
                 if net in single:
                     continue
@@ -1950,6 +1957,7 @@ class Mutex:
                 sys.exit(f"draw: {net} of tav_mutex cannot be joined along its rows")
             self.bar_list += [(net, "lower", lows[0], lows[1]), (net, "upper", ups[0], ups[1])]
         self.points = points
+        self.bridge_list = bridges
         risers = {side: [p[0] for (net, where), own in outside.items() if where == side for p in own]
                   for side in ("top", "bottom")}
         height, tracks, spans, single = self.channel(points, pairs, risers)
