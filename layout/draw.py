@@ -1487,7 +1487,7 @@ MUTEX_PAIRS = {"XM1": "XM3", "XM2": "XM4", "XM7": "XM11", "XM8": "XM12", "XM9": 
                "XM15": "XM19", "XM16": "XM20", "XM17": "XM21", "XM18": "XM22", "XM23": "XM25", "XM24": "XM26"}
 MUTEX_NODES = {"rb": "sb", "rreq": "sreq", "n2": "n1", "n4": "n3", "g2": "g1", "o1": "o2", "o2": "o1"}
 THICK_GAP = 0.6        # hv active to lv active, across the ThickGateOx edge
-TRACK_GAP = 1.0        # least gap between two nets sharing a track
+TRACK_GAP = 0.85       # least gap between two nets sharing a track, via pads 0.21 apart
 TAP_GAP = 0.6          # a well tap to the next active, so that pSD encloses the PMOS by 0.18
 
 
