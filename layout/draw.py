@@ -1915,6 +1915,11 @@ class Mutex:
                 sys.exit(f"draw: outer net {net} of tav_mutex has no column across the channel")
             for k, (p, q) in enumerate(columns):
                 points[f"{net}#{k}"] = [p, q]
+
+            # a row whose every terminal stands in a column needs no outer track
+            for side, member in (("top", 1), ("bottom", 0)):
+                if all(any(p == pair[member] for pair in columns) for p in outside.get((net, side), [])):
+                    outside.pop((net, side), None)
         for net in self.branches:
             top = outside[(net, "top")]
             bridge = min((p for p in points[net] if p[2] == "upper"), key=lambda p: min(abs(p[0] - q[0]) for q in top))
