@@ -282,6 +282,60 @@ beside the reference side, whose edge sets DONE. Slow still misses the 1 ns row.
 wiring at slow showed rb, rreq, o2 and g2 costing 0.24 to 0.34 ns each, and 0.67 ns with no wiring
 at all, so the mutex needs the same compact drawing as the chains.
 
+Compact drawing of tav_mutex
+----------------------------
+
+tav_mutex is now drawn as tav_chains is, in one NMOS row and one PMOS row with a single channel
+between them, and devices in series share their diffusion. The sense side mirrors the reference
+side about the cross-coupled NAND pair, and the done gate sits right beside the reference
+requests, followed by a tap, the done inverters and the WIN latch. The cell is 41.8 by 6.5 um
+(274 um², against 918 um² before).
+
+Three measures did most of the work. Gates of one net that stand above one another are joined by
+poly across the channel instead of a Metal1 column, because a gate column beside the drain column
+of its own stage coupled the two nets by about 0.2 fF/um, and their opposite edges double that.
+The outputs rb and sb of the thick-oxide inputs join their gates on Metal1 along the gate pads
+of each row, with the poly bridge between the rows, so they use no track. g1, ck and ckb, and the
+branch of sreq to the done gate, run on Metal3 over the rows. With every net in the channel the
+first draft needed 4.1 um between the rows, and these measures brought it to 2.6 um. The extracted
+wiring of the cell fell from 65.1 to 41.6 fF.
+
+=======  ===========================  ===================
+net      placement generator (fF)     compact (fF)
+=======  ===========================  ===================
+rb       1.82                         1.22
+rreq     4.18                         4.34
+o2       4.53                         4.11
+g2       2.84                         1.92
+n5       1.84                         1.64
+doneb    2.87                         1.82
+donei    3.14                         2.76
+donei2   2.82                         2.32
+DONE     1.06                         0.81
+=======  ===========================  ===================
+
+Each figure is the extracted wiring at slow, with the coupling to every other net. rreq did not
+shrink, because it runs about 10 um from the arbiter on the axis to the done gate beyond the
+reference side.
+
+===========  =========  ====================  ========
+corner       schematic  placement generator   compact
+===========  =========  ====================  ========
+tt           0.52 ns    0.86 ns               0.76 ns
+slow         0.87 ns    1.50 ns               1.32 ns
+fast         0.37 ns    0.58 ns               0.51 ns
+===========  =========  ====================  ========
+
+The slow corner still misses the 1 ns row. With no wiring at all the compact cell gives 0.69 ns
+at slow, and removing one net's wiring at a time saves 0.20 ns (rreq), 0.18 ns (rb), 0.15 ns (o2),
+0.12 ns (g2), 0.09 ns (donei), 0.06 ns (doneb, donei2) and 0.04 ns (n5). rb alone costs about
+0.15 ns a femtofarad, because the 0.3/0.45 um hv NMOS of the reference input pulls it down from a
+1.08 V gate at -40 C. Its poly bridge and pad bars are close to the least wiring that a two-row
+drawing allows, so the row needs wider devices, not a tighter drawing. In a copy of the slow
+extracted netlist, doubling XM4, XM11, XM12 and XM25 gave 1.02 ns, and doubling XM21, XM22, XM32
+and XM39 as well and widening XM27 and XM29 by half gave 0.84 ns. The sense side would take the
+same widths to stay matched. The cell's sizes are unchanged until that is decided.
+
 Input offset of tav_mutex at the slow corner
 --------------------------------------------
 
