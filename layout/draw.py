@@ -1506,7 +1506,7 @@ class Mutex:
         # the input stage outputs join their gates on Metal1 inside each row, with poly across the channel
         self.bars = {"rb", "sb"}
 
-        # reference side from the arbiter outward, as (lower strips, upper strips, thick)
+        # reference side from the arbiter outward, as (lower strips, upper strips, thick, fixed shift if any)
         self.reference = [
             ([["VSS", "XM26", "g2"]], [["o1", "XM25", "g2"]], False),
             ([["VSS", "XM4", "rb"]], [["VDDA", "XM3", "rb"]], True),
@@ -1713,8 +1713,8 @@ class Mutex:
         return {(a, b) for a, xa, ka in below for b, xb, kb in above
                 if a != b and abs(xa - xb) < half[ka] + half[kb] + 0.18 - 1e-6}
 
-    @classmethod
-    def levels(cls, pairs):
+    @staticmethod
+    def levels(pairs):
         """Longest chain of the track order, or None for a cycle."""
         edges = {}
         for a, b in pairs:
@@ -1860,7 +1860,8 @@ class Mutex:
                     order = sorted(nets, key=lambda n: -self.weight(n) * generator.uniform(0.3, 1.7))
                 chosen = {}
                 for net in order:
-                    options = [y for y in allowed[net] if all(apart(net, y, o, chosen[o]) for o in near[net] if o in chosen)]
+                    options = [y for y in allowed[net]
+                               if all(apart(net, y, o, chosen[o]) for o in near[net] if o in chosen)]
                     if not options:
                         break
                     chosen[net] = min(options, key=lambda y: stub_cost(net, y) + coupling(net, y, chosen))
@@ -1908,9 +1909,10 @@ class Mutex:
                     points.setdefault(net, []).append((sx, kind, row))
 
         # an outer net crosses the channel at its inverter columns; a branch leaves from the nearest upper point
-        for net in self.outer:
+        for net in sorted(self.outer):
             own = points.pop(net, []) + outside.get((net, "top"), []) + outside.get((net, "bottom"), [])
-            columns = [(p, q) for p in own for q in own if p[2] == "lower" and q[2] == "upper" and abs(p[0] - q[0]) < 0.1]
+            columns = [(p, q) for p in own for q in own
+                       if p[2] == "lower" and q[2] == "upper" and abs(p[0] - q[0]) < 0.1]
             if not columns:
                 sys.exit(f"draw: outer net {net} of tav_mutex has no column across the channel")
             for k, (p, q) in enumerate(columns):
@@ -1922,8 +1924,8 @@ class Mutex:
                     outside.pop((net, side), None)
         for net in self.branches:
             top = outside[(net, "top")]
-            bridge = min((p for p in points[net] if p[2] == "upper"), key=lambda p: min(abs(p[0] - q[0]) for q in top))
-            top.append(bridge)
+            uppers = [p for p in points[net] if p[2] == "upper"]
+            top.append(min(uppers, key=lambda p: min(abs(p[0] - q[0]) for q in top)))
         if "VSS" in points:
             gates = [p[0] for p in points["VSS"]]
             contacts = [snap(sx) for strip, x in lower for net, sx, kind in strip.sites(x)
@@ -1931,29 +1933,9 @@ class Mutex:
             points["VSS"].append((min(contacts, key=lambda c: min(abs(c - g) for g in gates)), "supply", "lower"))
         points = {net: p for net, p in points.items() if len(p) > 1}
 
-        # a net that would close a cycle of the track order takes one track a row, joined where both rows meet it
-        pairs = self.constraints(lower, upper)
-        edges = {}
-        for a, b in pairs:
-            edges.setdefault(a, set()).add(b)
-
-        def reaches(start, goal, seen):
-            for other in edges.get(start, ()):
-                if other == goal or (other not in seen and reaches(other, goal, seen | {other})):
-                    return True
-            return False
-        cycle = sorted(net for net in edges if reaches(net, net, frozenset()))
-        split = [net for net in cycle if any(q[2] != p[2] and abs(q[0] - p[0]) < 0.1
-                                              for p in points[net] for q in points[net])]
-        print(f"draw: tav_mutex nets in a cycle {cycle}, split {split}")
-        for net in split:
-            own = points.pop(net)
-            columns = [p for p in own if any(q[2] != p[2] and abs(q[0] - p[0]) < 0.1 for q in own)]
-            for row in ("lower", "upper"):
-                points[f"{net}#{row}"] = sorted(set([p for p in own if p[2] == row] + columns))
         # bars of Metal1 along the gate pads, in place of a channel track
         self.bar_list = []
-        for net in self.bars:
+        for net in sorted(self.bars):
             bridge = next(((xa, xb) for n, xa, xb in bridges if n == net), None)
             own = points.pop(net, [])
             lows = sorted(p[0] for p in own if p[2] == "lower")
@@ -1961,12 +1943,11 @@ class Mutex:
             if bridge is None or len(lows) != 2 or len(ups) != 2:
                 sys.exit(f"draw: {net} of tav_mutex cannot be joined along its rows")
             self.bar_list += [(net, "lower", lows[0], lows[1]), (net, "upper", ups[0], ups[1])]
-        self.points = points
         self.bridge_list = bridges
+        pairs = self.constraints(lower, upper)
         risers = {side: [p[0] for (net, where), own in outside.items() if where == side for p in own]
                   for side in ("top", "bottom")}
         height, tracks, spans, single = self.channel(points, pairs, risers)
-        self.outside = outside
 
         def lower_y(local):
             return local
@@ -1995,7 +1976,7 @@ class Mutex:
             canvas.box(GATPOLY, min(xa, xb) - 0.15, middle - 0.15, max(xa, xb) + 0.15, middle + 0.15)
             canvas.box(GATPOLY, xb - 0.15, middle - 0.15, xb + 0.15, upper_y(0.5))
 
-        # taps at the ends and outside the thick inputs
+        # taps at the ends and beside the request sides
         for x in self.taps:
             draw_well_tap(canvas, x, lower_y, lower_rail, substrate=True)
             draw_well_tap(canvas, x, upper_y, upper_rail, substrate=False)
@@ -2046,7 +2027,8 @@ class Mutex:
             fy = lower_y if row == "lower" else upper_y
             canvas.box(METAL1, xa - 0.105, fy(0.30), xb + 0.105, fy(0.70))
             for t in terminals:
-                if t.net == net and t.row == row and t.kind == "diffusion" and min(abs(t.x - xa), abs(t.x - xb)) < 4e-3:
+                ends = min(abs(t.x - xa), abs(t.x - xb))
+                if t.net == net and t.row == row and t.kind == "diffusion" and ends < 4e-3:
                     canvas.box(METAL1, t.x - 0.105, t.y, t.x + 0.105, fy(0.70))
 
         # outer nets: Metal2 risers from the terminals to Metal3 tracks over the rows
@@ -2082,7 +2064,7 @@ class Mutex:
             canvas.box(METAL3, low - 0.15, y - 0.12, max(high + 0.15, low + 0.6), y + 0.12)
 
         # ports
-        for net, y, layer in (("VSS", lower_y(lower_rail), METAL1), ("VDDA", upper_y(upper_rail), METAL1)):
+        for net, y in (("VSS", lower_y(lower_rail)), ("VDDA", upper_y(upper_rail))):
             canvas.box(METAL1_PIN, self.left + 0.2, y - 0.1, self.left + 0.5, y + 0.1)
             canvas.label(METAL1_TEXT, net, self.left + 0.35, y)
         for net in ("SENSE", "REF", "CONV", "WIN", "DONE"):
