@@ -10,45 +10,45 @@ XM4 rb REF VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * requests, the sensed one gated by conv
 XM5 convb CONV VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM6 convb CONV VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XM7 n1 sb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XM8 sreq convb n1 VDDA sg13_lv_pmos w=0.6u l=0.13u
-XM9 sreq sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM7 n1 sb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ matches XM11
+XM8 sreq convb n1 VDDA sg13_lv_pmos w=1.2u l=0.13u  $ matches XM12
+XM9 sreq sb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ matches XM13
 XM10 sreq convb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XM11 n2 rb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u  $ second input tied low to match the sensed side
-XM12 rreq VSS n2 VDDA sg13_lv_pmos w=0.6u l=0.13u
-XM13 rreq rb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM11 n2 rb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ drives rreq and its 4.4 fF of wiring to the done gate from the slow rb edge at -40 C
+XM12 rreq VSS n2 VDDA sg13_lv_pmos w=1.2u l=0.13u  $ second input tied low to match the sensed side, as wide as XM11
+XM13 rreq rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ narrow, so rb carries less gate and rreq rises early on the falling rb
 XM14 rreq VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * cross-coupled NAND arbiter
 XM15 o1 sreq VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM16 o1 o2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XM17 o1 sreq n3 VSS sg13_lv_nmos w=0.6u l=0.13u
-XM18 n3 o2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM17 o1 sreq n3 VSS sg13_lv_nmos w=1.5u l=0.13u  $ matches XM21
+XM18 n3 o2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ matches XM22
 XM19 o2 rreq VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM20 o2 o1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XM21 o2 rreq n4 VSS sg13_lv_nmos w=0.6u l=0.13u
-XM22 n4 o1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM21 o2 rreq n4 VSS sg13_lv_nmos w=1.5u l=0.13u  $ pulls o2 down 0.11 ns after rreq at slow
+XM22 n4 o1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ in series with XM21, as wide
 
 * metastability filter
-XM23 g1 o1 o2 VDDA sg13_lv_pmos w=0.3u l=0.13u  $ passes only once the outputs have split by a threshold
+XM23 g1 o1 o2 VDDA sg13_lv_pmos w=0.9u l=0.13u  $ passes only once the outputs have split by a threshold, matches XM25
 XM24 g1 o1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XM25 g2 o2 o1 VDDA sg13_lv_pmos w=0.3u l=0.13u
+XM25 g2 o2 o1 VDDA sg13_lv_pmos w=0.9u l=0.13u  $ passes o1 to g2 0.1 ns after o2 falls at slow
 XM26 g2 o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * done: set by a grant with the reference edge, cleared once both edges are low
-XM27 doneb rreq n5 VSS sg13_lv_nmos w=0.6u l=0.13u
-XM28 n5 g1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XM29 n5 g2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XM27 doneb rreq n5 VSS sg13_lv_nmos w=1.2u l=0.13u  $ pulls doneb down 0.1 ns after g2 at slow
+XM28 n5 g1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ matches XM29
+XM29 n5 g2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ in series with XM27, as wide
 XM30 n6 rreq VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 XM31 doneb sreq n6 VDDA sg13_lv_pmos w=0.9u l=0.13u
-XM32 donei doneb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM32 donei doneb VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u  $ raises donei and its 2.9 fF of wiring 0.06 ns after doneb at slow
 XM33 donei doneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XM34 doneb donei VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper holds done between the two conditions
 XM35 doneb donei VSS VSS sg13_lv_nmos w=0.15u l=1u
 XM36 DONE donei2 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
 XM37 DONE donei2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XM38 donei2 donei VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
-XM39 donei2 donei VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM39 donei2 donei VSS VSS sg13_lv_nmos w=0.9u l=0.13u  $ drops donei2 0.05 ns after donei at slow
 
 * capture the sensed grant as done rises
 XM40 ck donei2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u  $ local clock lags done by two gates for setup
