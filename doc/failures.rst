@@ -288,8 +288,8 @@ Compact drawing of tav_mutex
 tav_mutex is now drawn as tav_chains is, in one NMOS row and one PMOS row with a single channel
 between them, and devices in series share their diffusion. The sense side mirrors the reference
 side about the cross-coupled NAND pair, and the done gate sits right beside the reference
-requests, followed by a tap, the done inverters and the WIN latch. The cell is 41.8 by 6.5 um
-(274 um², against 918 um² before).
+requests, followed by a tap, the done inverters and the WIN latch. With its first sizes the cell
+was 41.8 by 6.5 um (274 um², against 918 um² before).
 
 Three measures did most of the work. Gates of one net that stand above one another are joined by
 poly across the channel instead of a Metal1 column, because a gate column beside the drain column
@@ -300,41 +300,84 @@ branch of sreq to the done gate, run on Metal3 over the rows. With every net in 
 first draft needed 4.1 um between the rows, and these measures brought it to 2.6 um. The extracted
 wiring of the cell fell from 65.1 to 41.6 fF.
 
-=======  ===========================  ===================
-net      placement generator (fF)     compact (fF)
-=======  ===========================  ===================
-rb       1.82                         1.22
-rreq     4.18                         4.34
-o2       4.53                         4.11
-g2       2.84                         1.92
-n5       1.84                         1.64
-doneb    2.87                         1.82
-donei    3.14                         2.76
-donei2   2.82                         2.32
-DONE     1.06                         0.81
-=======  ===========================  ===================
+=======  ===========================  ===================  ===================
+net      placement generator (fF)     compact (fF)         widened (fF)
+=======  ===========================  ===================  ===================
+rb       1.82                         1.22                 1.22
+rreq     4.18                         4.34                 4.42
+o2       4.53                         4.11                 4.31
+g2       2.84                         1.92                 1.99
+n5       1.84                         1.64                 1.84
+doneb    2.87                         1.82                 1.92
+donei    3.14                         2.76                 2.98
+donei2   2.82                         2.32                 2.36
+DONE     1.06                         0.81                 0.79
+=======  ===========================  ===================  ===================
 
 Each figure is the extracted wiring at slow, with the coupling to every other net. rreq did not
 shrink, because it runs about 10 um from the arbiter on the axis to the done gate beyond the
-reference side.
+reference side. The widened cell is described below.
 
-===========  =========  ====================  ========
-corner       schematic  placement generator   compact
-===========  =========  ====================  ========
-tt           0.52 ns    0.86 ns               0.76 ns
-slow         0.87 ns    1.50 ns               1.32 ns
-fast         0.37 ns    0.58 ns               0.51 ns
-===========  =========  ====================  ========
+With the first sizes the slow corner missed the 1 ns row. With no wiring at all the compact cell
+gave 0.69 ns at slow, and removing one net's wiring at a time saved 0.20 ns (rreq), 0.18 ns (rb),
+0.15 ns (o2), 0.12 ns (g2), 0.09 ns (donei), 0.06 ns (doneb, donei2) and 0.04 ns (n5). rb alone
+costs about 0.15 ns a femtofarad, because the 0.3/0.45 um hv NMOS of the reference input pulls it
+down from a 1.08 V gate at -40 C. Its poly bridge and pad bars are close to the least wiring that a
+two-row drawing allows, so the done path was widened instead of drawn tighter.
 
-The slow corner still misses the 1 ns row. With no wiring at all the compact cell gives 0.69 ns
-at slow, and removing one net's wiring at a time saves 0.20 ns (rreq), 0.18 ns (rb), 0.15 ns (o2),
-0.12 ns (g2), 0.09 ns (donei), 0.06 ns (doneb, donei2) and 0.04 ns (n5). rb alone costs about
-0.15 ns a femtofarad, because the 0.3/0.45 um hv NMOS of the reference input pulls it down from a
-1.08 V gate at -40 C. Its poly bridge and pad bars are close to the least wiring that a two-row
-drawing allows, so the row needs wider devices, not a tighter drawing. In a copy of the slow
-extracted netlist, doubling XM4, XM11, XM12 and XM25 gave 1.02 ns, and doubling XM21, XM22, XM32
-and XM39 as well and widening XM27 and XM29 by half gave 0.84 ns. The sense side would take the
-same widths to stay matched. The cell's sizes are unchanged until that is decided.
+Every device from the requests to the done inverters is now wider, and each sense-side device
+takes the width of the reference device that it mirrors, so the two requests stay matched. XM13
+is narrower instead, because its gate loads rb, and rreq then rises earlier on the falling rb.
+The thick-oxide inputs (XM1 to XM4) keep their sizes, because their gates load the two chains.
+
+==========  =============  ===========  ============
+device      sense mirror   first (um)   widened (um)
+==========  =============  ===========  ============
+XM11, XM12  XM7, XM8       0.6          1.2
+XM13        XM9            0.3          0.15
+XM21, XM22  XM17, XM18     0.6          1.5
+XM25        XM23           0.3          0.9
+XM27        none           0.6          1.2
+XM29        XM28           0.6          1.2
+XM32        none           0.6          2.4
+XM39        none           0.3          0.9
+==========  =============  ===========  ============
+
+The deeper rows make the cell 41.8 by 8.4 um (351 um²). The channel and the track order are the
+same as before, and the wiring grew by less than 1 fF.
+
+===========  =========  ====================  ========  ==================  ================
+corner       schematic  placement generator   compact   schematic, widened  compact, widened
+===========  =========  ====================  ========  ==================  ================
+tt           0.52 ns    0.86 ns               0.76 ns   0.45 ns             0.55 ns
+slow         0.87 ns    1.50 ns               1.32 ns   0.77 ns             0.97 ns
+fast         0.37 ns    0.58 ns               0.51 ns   0.31 ns             0.37 ns
+===========  =========  ====================  ========  ==================  ================
+
+The widened cell meets the 1 ns row at every corner, and WIN holds the earlier request in both
+orders at every corner. The margin at slow is only 28 ps. The race with the reference edge first
+sets the delay, and its edges reach half of VDDA at these times after REF at slow:
+
+=======  ==========
+net      time (ns)
+=======  ==========
+rb       0.26
+rreq     0.52
+o2       0.63
+g2       0.73
+doneb    0.82
+donei    0.88
+donei2   0.93
+DONE     0.97
+=======  ==========
+
+Half of the delay is the slow fall of rb through the thick-oxide input and the rise of rreq that
+waits for it, which no later device can shorten. In a copy of the slow extracted netlist,
+doubling XM4 and its mirror XM2 as well gave 0.79 ns. That would add gate capacitance on REF and
+SENSE, which the reference chain and the sensed chain drive, so the inputs are left as they are.
+The last changes tried in such copies gave 10 ps or less each. The figures come from
+``signoff run signoff/tav_mutex.toml`` (extracted) and from ngspice on copies of its decks (the
+schematic column, the node times and the trial sizes).
 
 Input offset of tav_mutex at the slow corner
 --------------------------------------------
