@@ -39,8 +39,8 @@ XM26 g2 o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XM27 doneb rreq n5 VSS sg13_lv_nmos w=1.2u l=0.13u  $ pulls doneb down 0.1 ns after g2 at slow
 XM28 n5 g1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ matches XM29
 XM29 n5 g2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ in series with XM27, as wide
-XM30 n6 rreq VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
-XM31 doneb sreq n6 VDDA sg13_lv_pmos w=0.9u l=0.13u
+XM30 n6 sreq VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
+XM31 doneb rreq n6 VDDA sg13_lv_pmos w=0.9u l=0.13u  $ rreq falls last at slow, so it drives the device at doneb
 XM32 donei doneb VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u  $ raises donei and its 2.9 fF of wiring 0.06 ns after doneb at slow
 XM33 donei doneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XM34 doneb donei VDDA VDDA sg13_lv_pmos w=0.15u l=1u  $ weak keeper holds done between the two conditions
@@ -59,6 +59,7 @@ XM44 mst ckb g1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XM45 mst ck g1 VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM46 mstb mst VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM47 mstb mst VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XM60 VSS mst VSS VSS sg13_lv_nmos w=1u l=1u  $ gate load holds the master low while VDDA ramps, so the latch powers up with WIN low
 * The keepers are clocked off while their latch is written, because the filtered
 * grant can arrive at 0.9 V at slow and cold and lost to a keeper at full rail.
 XM48 k1 mstb VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u

@@ -1501,7 +1501,7 @@ class Mutex:
 
         # long nets off the done path run on Metal3 over the rows; sreq reaches the done gate that way too
         self.outer = {"g1", "ck", "ckb"}
-        self.branches = {"sreq": {"XM31"}}
+        self.branches = {"sreq": {"XM30"}}
 
         # the input stage outputs join their gates on Metal1 inside each row, with poly across the channel
         self.bars = {"rb", "sb"}
@@ -1536,6 +1536,7 @@ class Mutex:
                "XM55", "VSS", "XM53", "WIN"]],
              [["g1", "XM45", "mst", "XM56", "k1", "XM48", "VDDA", "XM46", "mstb", "XM51", "slv", "XM58", "k3",
                "XM54", "VDDA", "XM52", "WIN"]]),
+            ([["VSS", "XM60", "VSS"]], []),
         ]
         listed = set()
         for lower, upper, *rest in self.reference + self.arbiter + [self.conv] + self.shared:
