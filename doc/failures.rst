@@ -371,13 +371,70 @@ therefore avoided in the loop. A reference chain that takes its longer delay fro
 extrapolated up to ten steps ahead, gave finite currents, conductances and charges, so the NaN
 arises inside Newton's iterations and not at a bias that the circuit settles to.
 
-A second stop remains with 1.5 um stages. A copy of the slow discharge run stopped at 477 ns with
-a 0.5 ns print step and at 28 to 30 ns with 0.7 and 1 ns, and the lv gate current model, GIDL,
-impact ionisation, junctions, gate current of both oxides, a 1 Ohm series resistor in cap_cmim,
-resistors or wire caps on every stack node, KLU, gmin and trapezoidal integration each moved it or
-left it. Its device is not found. At those stops floating stack nodes sit past the rails (NS1 and
-NC1 in tav_maxsel at -0.21 V, n5 of the done gate in tav_mutex at -0.19 V, the keeper node k1 at
-0.21 V above VDDA) while an edge arrives at tav_mutex.
+A second stop remained with 1.5 um stages: the slow race at 1.257 us and the slow discharge at
+0.639 us, and copies of the discharge with a 0.7 or 1 ns print step at 0.852 and 0.868 us. It is
+a divergence of Newton's iterations in the done gate of tav_mutex, not a model that fails at a
+voltage the circuit reaches.
+
+A copy of the slow race loaded the kit's PSP library through a small OSDI wrapper that passes
+every evaluation on to psp103.osdi and reports any current, charge or conductance that is not
+finite, with the device's terminal voltages. The first NaN came from XM24 of tav_siggen
+(sg13_lv_nmos, keeper of the CONV latch) at 1.25687 us, with its drain at -4.4e10 V. No device
+returned NaN while its terminals were inside the rails. Within that time point the iterates had
+gone from the rails to 2.3 V, 108 V and 1e10 V before the first NaN.
+
+The divergence starts at n6, the node between XM30 (gate rreq, on VDDA) and XM31 (gate sreq, on
+doneb). At ss, 1.08 V and -40 C the thick-oxide input stage lifts rb slowly, so rreq spends about
+a nanosecond between 0.3 and 0.5 V after REF falls. ngspice accepted a point in that state and
+tried a 0.28 ns step. The first iteration put rreq at -0.30 V and n6 at 2.35 V, 1.3 V above
+VDDA, which turned XM31 on although sreq was high, and doneb, held only by its keeper, followed
+n6 past the rail. In each of the four stopped runs above, n6 passes VDDA and doneb rises to between
+0.7 and 4.5 V within four iterations. The kit's PSP model, loaded through OSDI, has
+no limit on the voltage step between iterations, unlike ngspice's built-in MOS models, and a
+retry starts from the last iterate, so one NaN makes every smaller step fail as well.
+
+The wrapper also shows a self-conductance of up to 1e33 S on the induced gate noise node (NOI) of
+PSP devices that are off at -40 C. No current flows in that node outside a noise analysis, so it
+stays at 0 V and took no part in these stops.
+
+The cure exchanges the gates of XM30 and XM31, so that sreq drives the device on VDDA and rreq
+the one on doneb. The logic is the same. When the reference request falls last, n6 is already
+tied to VDDA, and when it falls first, the device it turns on only joins n6 to doneb, so no
+iteration charges n6 from the rail past it. Copies of the slow decks with the exchange made in
+the extracted netlist gave:
+
+=============================  =====================  =====================
+slow run                       rreq on VDDA           sreq on VDDA
+=============================  =====================  =====================
+race, 0.5 ns print step        stops at 1.257 us      finishes
+race, 0.4 or 0.7 ns            finishes               finishes
+discharge, 0.5 ns              stops at 0.639 us      finishes
+discharge, 0.7 ns              stops at 0.852 us      finishes
+discharge, 1 ns                stops at 0.868 us      finishes
+=============================  =====================  =====================
+
+With the exchange in the schematic and the layout redrawn, the slow discharge stopped at 38 ns
+instead, before the conversion, while VDDA was still rising through 1.0 V. The master of the WIN
+latch is closed during power-up and hung near its metastable point (mst 0.38 V, mstb 0.62 V), the
+slave followed it through a transmission gate that barely conducts at that rail, and one
+iteration took slv to 55 V. An sg13_lv_nmos of 1 by 1 um with its gate on mst and its other
+terminals on VSS (XM60) keeps mst low while VDDA ramps, so the latch powers up in its idle state
+(WIN low). With both changes in tav_mutex, drawn and extracted (LVS matched),
+`signoff sim signoff/tavsense.toml` gave:
+
+=========  ======  =================  ========  ========  ========  ===========
+bench      corner  v_end_v            lsb_3v3   k_fit     k_spread  CPU-seconds
+=========  ======  =================  ========  ========  ========  ===========
+race       slow    1.4904 V (raw 26)                                178
+discharge  slow                       24.51 mV  0.007344  0.0169    364
+race       tt      1.4234 V (raw 30)                                152
+discharge  tt                         26.24 mV  0.007917  0.0123    277
+race       fast    1.3121 V (raw 37)                                157
+=========  ======  =================  ========  ========  ========  ===========
+
+The slow V_end matches the trace of the stopped run (1.4904 V). XM60 slows the master, and the
+WIN setup to TICK in the slow race fell from 0.27 to 0.18 ns. Until tav_mutex carries both
+changes, the slow race and discharge stop as before.
 
 Calibrated error at fast with the drawn chains
 ----------------------------------------------
