@@ -397,11 +397,13 @@ The wrapper also shows a self-conductance of up to 1e33 S on the induced gate no
 PSP devices that are off at -40 C. No current flows in that node outside a noise analysis, so it
 stays at 0 V and took no part in these stops.
 
-The cure exchanges the gates of XM30 and XM31, so that sreq drives the device on VDDA and rreq
-the one on doneb. The logic is the same. When the reference request falls last, n6 is already
-tied to VDDA, and when it falls first, the device it turns on only joins n6 to doneb, so no
-iteration charges n6 from the rail past it. Copies of the slow decks with the exchange made in
-the extracted netlist gave:
+The cure follows one rule in the PMOS stacks of tav_mutex that take the slow edges of the
+thick-oxide stages. The late input drives the device next to the output, and the device on VDDA
+takes the static or earlier input. The stack node is then either tied to VDDA already when the
+slow edge turns the stack on, or it only shares charge with the output, so no iteration charges
+it from the rail past it. In the done gate, XM30 and XM31 exchange their gates, so that sreq
+drives the device on VDDA and rreq the one on doneb. Copies of the slow decks with only that
+exchange, made in the extracted netlist, gave:
 
 =============================  =====================  =====================
 slow run                       rreq on VDDA           sreq on VDDA
@@ -419,22 +421,31 @@ latch is closed during power-up and hung near its metastable point (mst 0.38 V, 
 slave followed it through a transmission gate that barely conducts at that rail, and one
 iteration took slv to 55 V. An sg13_lv_nmos of 1 by 1 um with its gate on mst and its other
 terminals on VSS (XM60) keeps mst low while VDDA ramps, so the latch powers up in its idle state
-(WIN low). With both changes in tav_mutex, drawn and extracted (LVS matched),
-`signoff sim signoff/tavsense.toml` gave:
+(WIN low).
+
+A copy of the slow discharge with the exchange, XM60 and a 0.7 ns print step then stopped at
+1.86 us in the sensed request gate, where sb falls slowly onto XM7 on VDDA while convb holds XM8
+on. The first iterations took the stack node n1 to 2.07 V and sreq to 3.4 V. XM7 and XM8 therefore
+exchange sb and convb by the same rule, and XM11 and XM12 exchange rb and the tied input, so that
+the two requests stay matched. With all three changes in tav_mutex, drawn and extracted (LVS
+matched), `signoff sim signoff/tavsense.toml` gave:
 
 =========  ======  =================  ========  ========  ========  ===========
 bench      corner  v_end_v            lsb_3v3   k_fit     k_spread  CPU-seconds
 =========  ======  =================  ========  ========  ========  ===========
-race       slow    1.4904 V (raw 26)                                178
-discharge  slow                       24.51 mV  0.007344  0.0169    364
+race       slow    1.4904 V (raw 26)                                160
+discharge  slow                       24.50 mV  0.007344  0.0169    318
 race       tt      1.4234 V (raw 30)                                152
-discharge  tt                         26.24 mV  0.007917  0.0123    277
-race       fast    1.3121 V (raw 37)                                157
+discharge  tt                         26.23 mV  0.007916  0.0123    309
+race       fast    1.3122 V (raw 37)                                164
 =========  ======  =================  ========  ========  ========  ===========
 
-The slow V_end matches the trace of the stopped run (1.4904 V). XM60 slows the master, and the
-WIN setup to TICK in the slow race fell from 0.27 to 0.18 ns. Until tav_mutex carries both
-changes, the slow race and discharge stop as before.
+The figures without the changes at tt are 1.4234 V, 26.23 mV and k_fit 0.007917. The slow V_end
+equals that of the trace of the stopped run (1.4904 V). With XM60 and the request gates, WIN
+changes closer to TICK, and its setup fell from 0.25 to 0.15 ns in the slow race and from 0.40 to
+0.34 ns at tt. Copies of the slow discharge with all three changes and a 0.7 or 1 ns print step,
+and of the slow race with 0.7 ns, also finished with the same codes (108 and 26). Until tav_mutex
+carries all three changes, the slow race and discharge stop as before.
 
 Calibrated error at fast with the drawn chains
 ----------------------------------------------
