@@ -1504,13 +1504,13 @@ class Mutex:
         self.branches = {"sreq": {"XM30"}}
 
         # the input stage outputs join their gates on Metal1 inside each row, with poly across the channel
-        self.bars = {"rb", "sb"}
+        self.bars = set()
 
         # reference side from the arbiter outward, as (lower strips, upper strips, thick, fixed shift if any)
         self.reference = [
             ([["VSS", "XM26", "g2"]], [["o1", "XM25", "g2"]], False),
             ([["VSS", "XM4", "rb"]], [["VDDA", "XM3", "rb"]], True),
-            ([["VSS", "XM13", "rreq", "XM14", "VSS"]], [["VDDA", "XM11", "n2", "XM12", "rreq"]], False, 0.0),
+            ([["VSS", "XM14", "rreq", "XM13", "VSS"]], [["VDDA", "XM11", "n2", "XM12", "rreq"]], False, 0.0),
         ]
 
         # arbiter across the axis, symmetric in itself
