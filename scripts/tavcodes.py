@@ -11,7 +11,7 @@ import numpy as np
 # Datasheet ratio k_typ
 # This is k_fit of `signoff sim signoff/tavsense.toml discharge --corner tt` on the
 # typical core with tav_chains, tav_mutex and tav_lshift extracted from their layouts.
-K_TYP = 0.0078724
+K_TYP = 0.0079246
 V_CAL = 2.5
 
 # Read delays after the strobe edges
@@ -529,7 +529,13 @@ def conversions(trace):
             if start >= end:
                 continue
             times = ticks[(ticks >= start) & (ticks <= end)]
-            wins = [trace.level("win", t + WIN_DELAY) for t in times]
+
+            # read WIN up to the first loss only, because the loop may tick on to the end of the trace
+            wins = []
+            for t in times:
+                wins.append(trace.level("win", t + WIN_DELAY))
+                if not wins[-1]:
+                    break
             if False not in wins:
                 if end == math.inf:
                     raise Failure(f"truncated, the conversion from {us(start)} never completes")

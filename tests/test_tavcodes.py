@@ -339,6 +339,14 @@ def test_discharge_flat():
     assert abs(result["k_spread"]) < 1e-6
 
 
+def test_discharge_ticks_on_to_the_end():
+    flat = run("discharge", "discharge_flat")
+    result = run("discharge", "discharge_ticks_on")
+    assert result.code == 0, result.stderr
+    assert result["k_fit"] == pytest.approx(K_CASE, rel=1e-4)
+    assert result["raw_3v3"] == flat["raw_3v3"]
+
+
 def test_discharge_1v6_from_wider_band():
     result = run("discharge", "discharge_high_end")
     assert result.code == 0, result.stderr

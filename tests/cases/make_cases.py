@@ -348,9 +348,13 @@ def race_case(name, setup=None, hold=None, rail=RAIL, glitch=False, vin=1.8):
     return core.write(name, header=header)
 
 
-def discharge_case(name, ratio, v_end=1.25):
+def discharge_case(name, ratio, v_end=1.25, cut=None):
     core = Core()
     core.sample("samp_store", 8, 3.3)
+    if cut is not None:
+        # the loop ticks on after its loss until the trace ends just after a tick
+        ticks = core.convert(ratio, v_end, after=(1, 1, 0, 1, 1), cut=True)
+        return core.write_cut(name, ticks[-1] + cut)
     core.convert(ratio, v_end, after=(1, 1, 0))
     return core.write(name)
 
@@ -433,6 +437,7 @@ def main():
     race_case("race_small", vin=1.33)
     discharge_case("discharge_stepped", stepped)
     discharge_case("discharge_flat", flat(K_CASE))
+    discharge_case("discharge_ticks_on", flat(K_CASE), cut=0.05 * NS)
     discharge_case("discharge_high_end", stepped, v_end=1.66)
     discharge_case("discharge_no_1v6", stepped, v_end=1.70)
 
