@@ -26,7 +26,7 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - MIM load on an early node; Cs 6.2 pF, of which 2.8 pF is thick-oxide gate so that k
        follows the corners of the step charge
      - discharge bench k figures and lsb_3v3 (signoff sim at tt and fast, extracted core: k_fit
-       0.00787 and 0.00805, lsb_3v3 26.0 and 26.5 mV); energy from the sweep (CI run at tt)
+       0.00792 and 0.00811, lsb_3v3 26.2 and 26.7 mV); energy from the sweep (CI run at tt)
    * - DR3
      - up-shifter contention grows at slow and 3.3 V
      - serious
@@ -37,7 +37,7 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - k not flat with VS at typical
      - serious
      - every stage on VS free of crowbar, k_typ fitted at typical
-     - discharge bench k(V): k_spread 0.23 percent at tt and 0.43 percent at fast (signoff sim,
+     - discharge bench k(V): k_spread 0.25 percent at tt and 0.31 percent at fast (signoff sim,
        extracted core); sweep err_typ (CI run, tt, slow and fast)
    * - DR5
      - passive selector lags inside its dead band
@@ -144,11 +144,13 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - V_end passes 1.6 V at ss, -40 C and VDD12 = 1.32 V
      - serious
      - V_end budgeted at most 1.45 V there, calibration range over supply and temperature
-     - race_hv with seven reference stages gave 1.396 V at slow on the schematic (designed, not
-       merged); own row v_end_high_supply and make crossings not run in the project yet
+     - race at VDD12 = 1.08 V: V_end 1.4323, 1.5077 and 1.3134 V at tt, slow and fast (signoff
+       sim, extracted core); race_hv with seven reference stages gave 1.396 V at slow on the
+       schematic (designed, not merged); own row v_end_high_supply not built yet; the race at the
+       crossing corners is in doc/crossings.rst
    * - DR23
      - merging the chains removes the cell that lsb_3v3 names
      - serious
      - the chains are one cell, tav_chains, which the lock's lsb_3v3 names
-     - discharge bench lsb_3v3 on the extracted tav_chains: 26.0 mV at tt, 26.5 mV at fast
+     - discharge bench lsb_3v3 on the extracted tav_chains: 26.2 mV at tt, 26.7 mV at fast
        (signoff sim); the slow run stops numerically

@@ -392,6 +392,12 @@ calibrated out with n_cal as long as it is stable, but it moves V_end with VDDA 
 Layout rule slips
 -----------------
 
+The inputs of the request and done gates were later exchanged so that the late edge drives the
+device at the output (see "Numerical stop named on vcal or vstore"). rb and sb then lost their
+Metal1 bars and run in the channel, and XM2 and XM4 are twice as wide (0.6 um) to pay for that
+wiring. The cell is 44.1 by 8.4 um, and ``signoff run signoff/tav_mutex.toml`` gave 0.49, 0.82
+and 0.34 ns at tt, slow and fast, with DRC and LVS clean.
+
 The first drafts failed the deck on contact space (contacts 0.34 um apart rounded to 0.175 um),
 on the two contacts of a tap placed 0.11 um apart, on Metal1 notches between a contact strip and
 its riser pad, on the Metal2 area of risers whose track lay level with the via, on the space
@@ -541,8 +547,21 @@ The figures without the changes at tt are 1.4234 V, 26.23 mV and k_fit 0.007917.
 equals that of the trace of the stopped run (1.4904 V). With XM60 and the request gates, WIN
 changes closer to TICK, and its setup fell from 0.25 to 0.15 ns in the slow race and from 0.40 to
 0.34 ns at tt. Copies of the slow discharge with all three changes and a 0.7 or 1 ns print step,
-and of the slow race with 0.7 ns, also finished with the same codes (108 and 26). Until tav_mutex
-carries all three changes, the slow race and discharge stop as before.
+and of the slow race with 0.7 ns, also finished with the same codes (108 and 26). These runs were
+made on copies of the tree before Cs gained its thick-oxide part and before the compact drawing
+of tav_mutex.
+
+All three changes are now in the cell. The compact drawing joined rb and sb to their gates with
+Metal1 bars along the gate pads, and with the late input on the device at the output that bar
+would have crossed the request's own contact, so no channel routed. rb and sb now reach their
+gates through the channel, with the lower request strips reordered so that each gate stands under
+the PMOS gate of the same net and a poly bridge joins them. The extra wiring on rb raised
+mutex_done at slow to 1.08 ns, and the thick-oxide pull-downs XM2 and XM4, twice as wide, bring it
+to 0.82 ns (0.49 ns at tt and 0.34 ns at fast). On this tree, drawn and extracted,
+``signoff sim signoff/tavsense.toml race`` finished at every corner (V_end 1.4323 V at tt,
+1.5077 V at slow and 1.3134 V at fast). The slow discharge stopped later than before, at 1.789 us
+instead of 0.544 us, in the middle of its conversion, so its device is still to be found and
+lsb_3v3 at slow stays listed in signoff/pending.
 
 Calibrated error at fast with the drawn chains
 ----------------------------------------------

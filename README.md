@@ -35,44 +35,61 @@ reading, so the calibrated code c = n - n_cal reads back through V = 2.5 V (1 - 
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), made by one CI
-run of the committed sources (`bash .ci/run` in a clean clone with an empty HOME, 2808 s of wall
-time on 8 cores, ending in SIGNOFF OPEN). Nothing is extracted yet, and no figure comes from a
-model. The whole-circuit benches (sweep, wake) run the analog top on transistors with tav_ctrl in
-Icarus through d_cosim. A dash means that the corner is not judged for that bench, and "stops"
-means that ngspice stopped with "timestep too small" on node vcal.
+The figures below come from `signoff sim signoff/tavsense.toml BENCH --corner CORNER` runs of
+this tree and the one before it, made while the design was last changed. Every bench simulates
+tav_chains, tav_mutex and tav_lshift extracted from their layouts (build/gds, `make layout`) and
+the other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the
+whole-circuit benches. No figure comes from a model. The column "run" names the tree of each line:
 
-| figure | tt | slow | fast | limit | bench |
-|---|---|---|---|---|---|
-| largest calibrated error, 1.6 to 3.3 V | 49.7 mV | 74.6 mV | 99.5 mV | 60 mV at tt, 100 mV | sweep |
-| calibrated error at 1.8 V | -20.0 mV | -47.3 mV | +50.1 mV | within 100 mV | sweep |
-| calibrated error at 3.0 V | -14.3 mV | +8.9 mV | -60.0 mV | within 100 mV | sweep |
-| raw codes at 3.3 / 2.5 / 1.6 V | 110 / 76 / 16 | 114 / 79 / 15 | 107 / 75 / 21 | 1.6 V at least 1 | sweep |
-| UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep |
-| energy of a 3.3 V reading | 83.6 pJ | 75.0 pJ | 97.7 pJ | 100 pJ at tt | sweep |
-| enable to first code at 3.3 V (START at 4 us) | - | 6.48 us | - | 12 us at slow | wake |
-| conversion of 3.3 V, sample start to VALID | - | 2.44 us | - | 6 us at slow | wake |
-| calibrated error at 3.0 V, 30 mismatch samples | 19 samples -14.3 or -37.2 mV, 11 stop on node vstore | - | - | within 60 mV | point |
-| idle current | - | - | 8.25 nA | 30 nA at fast | idle |
-| V_end (VS at the first loss) | 1.428 V | stops | 1.362 V | 1.6 V | race |
-| LSB at 3.3 V | 28.2 mV | stops | 30.1 mV | 30 mV | discharge |
-| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.21 / 7.47 / 7.81 / 8.25 / 8.54 | stops | 7.96 / 8.23 / 8.55 / 8.90 / 9.12 | | discharge |
-| k_fit over 1.6 to 3.3 V | 0.00769 (k_typ) | stops | 0.00844 | | discharge |
-| level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift |
-| back-feed, largest | 0.010 nA | 0.0047 nA | 2.2 nA | 10 nA | backfeed |
-| VMAX short after ramps | 0.001 mV | 158 mV | 0.007 mV | 100 mV | startup |
-| switches off through the ramps | 0 | 0 | 0 | 1 | startup |
-| VMAX sag after 20 readings at 2.5 V | 206 mV | 424 mV | 104 mV | 50 mV (own row) | startup |
+- A: Cs of MIM and thick-oxide gate, tav_mutex in its first compact drawing (commit e998477).
+- B: this tree, with tav_mutex widened, its request and done gates' inputs exchanged and XM60
+  added, and K_TYP refitted.
+- C: the CI run of the tree before Cs gained its thick-oxide part (2797 s wall and 311 CPU-minutes
+  on 8 cores, SIGNOFF FAIL on err_all at fast), for the benches that this tree has not rerun.
 
-CPU time at typical, from `signoff sim signoff/tavsense.toml BENCH --corner tt` on this machine
-with the other cores mostly idle: sweep about 55 minutes (25.5 us simulated), wake about 19
-minutes, point about 4 minutes a sample, discharge 4 minutes, race 2 minutes, startup 33 s,
-idle 12 s, backfeed 5 s and lshift 3 s.
+A dash means that the corner is not judged for that bench. "Stops" means that ngspice stopped with
+"timestep too small" (doc/failures.rst).
 
-The calibrated error is largest at 3.3 V, where the rise of k with VS (18 percent from 1.6 to
-3.3 V at tt) reads through the single ratio k_typ, and at fast, where k lies 3 to 18 percent
-above k_typ. The slow race and discharge runs and 11 of the mismatch samples stop numerically
-(doc/failures.rst). Every open row is listed in signoff/pending with its reason.
+| figure | tt | slow | fast | limit | bench | run |
+|---|---|---|---|---|---|---|
+| largest calibrated error, 1.6 to 3.3 V | 29.3 mV | 22.8 mV | 29.3 mV | 60 mV at tt, 100 mV | sweep | A |
+| calibrated error at 1.8 V | -6.2 mV | -20.3 mV | +8.0 mV | within 100 mV | sweep | A |
+| calibrated error at 3.0 V | -1.6 mV | +22.2 mV | -1.6 mV | within 100 mV | sweep | A |
+| raw codes at 3.3 / 2.5 / 1.6 V | 106 / 72 / 15 | 103 / 67 / 9 | 114 / 80 / 24 | 1.6 V at least 1 | sweep | A |
+| UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep | A |
+| energy of a 3.3 V reading | 93.3 pJ | 79.9 pJ | 115.4 pJ | 100 pJ at tt | sweep | A |
+| enable to first code at 3.3 V | - | 6.39 us | - | 12 us at slow | wake | C |
+| conversion of 3.3 V, sample start to VALID | - | 2.34 us | - | 6 us at slow | wake | C |
+| calibrated error at 3.0 V, 30 mismatch samples | see below | - | - | within 60 mV | point | B |
+| idle current | - | - | 11.6 nA | 30 nA at fast | idle | C |
+| V_end (VS at the first loss) | 1.4323 V | 1.5077 V | 1.3134 V | 1.6 V | race | B |
+| WIN setup to TICK | 0.41 ns | 0.26 ns | 0.46 ns | | race | B |
+| LSB at 3.3 V | 26.15 mV | stops | 26.73 mV | 30 mV | discharge | B |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.913 / 7.933 / 7.918 / 7.920 / 7.926 | stops | 8.117 / 8.125 / 8.108 / 8.101 / 8.100 | | discharge | B |
+| k_spread (largest over smallest k, less one) | 0.25 % | stops | 0.31 % | 2.5 % at tt, 4.5 % | discharge | B |
+| k_fit over 1.6 to 3.3 V | 0.0079246 (k_typ) | stops | 0.0081139 | | discharge | B |
+| level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift | C |
+| back-feed, largest | 1.09 nA | 1.53 nA | 5.93 nA | 10 nA | backfeed | C |
+| VMAX short after ramps | 0 mV | 60 mV | 0.005 mV | 100 mV | startup | C |
+| largest switch current through the ramps, VDD12 absent at first | 0.54 nA | 0.017 nA | 8.5 nA | 10 nA | startup | C |
+| VMAX sag after 20 readings at 2.5 V | 38.8 mV | 36.3 mV | 43.4 mV | 50 mV (own row) | startup | C |
+| mutex done delay | 0.49 ns | 0.82 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex | B |
+
+The point bench's 30 mismatch samples at tt read -1.6 or +22.2 mV where they finish, and about
+a third of them stop numerically (signoff/pending gives the count of the latest run). The slow
+discharge stops at 0.544 us, so lsb_3v3 and k are not measured there.
+
+V_end moves with the 1.2 V rail and with temperature. On the schematic of a seven-stage reference
+chain (not in this tree), dV_end/dVDD12 was 0.42 V/V at tt and 0.45 V/V at slow, and dV_end/dT
+-0.78 mV/K at tt (27 to 85 C) and -0.57 mV/K at slow; the fast and cold runs stopped. RECAL
+restores the error after such drift: `make drift` gave err_recal_mv +55.7, +41.7 and -42.3 mV
+and err_stale_mv -257, -242 and -300 mV at tt, slow and fast, on the schematic before the cells
+were drawn.
+
+CPU time of one run with the other cores busy: sweep about 53 minutes a corner (20.7 us
+simulated), point about 5.7 minutes a sample, discharge about 5 minutes, race about 3 minutes,
+blk_mutex and the other block benches under a minute. The last complete CI run (run C) took
+2797 s of wall time and 311 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed at.
 
 ## Commands
 
