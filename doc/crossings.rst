@@ -44,3 +44,30 @@ droop_vstore", while VSTORE was still ramping in the start-up part of the deck a
 was repeating its readings at 2.5 V. Which of the two parts holds the failing device was not
 found. The stop is listed in signoff/pending. At ff_passives_wcs the largest switch current during the ramps is 9.0 nA,
 the least margin of the table.
+
+Race
+----
+
+These figures come from ``BENCHES="race" make crossings`` on commit 01b11c4 with the
+layouts of that tree (tav_mutex with its exchanged request and done inputs and XM60). Every run
+finished.
+
+==================  ========  ==============  =====================
+crossing            V_end     raw code 1.8 V  WIN setup to TICK
+==================  ========  ==============  =====================
+ss_cold_high        1.6413 V  12              0.29 ns
+ff_hot_low          1.2049 V  50              0.54 ns
+ss_hot              1.4235 V  30              0.55 ns
+ff_cold             1.3965 V  32              0.30 ns
+ss_passives_bcs     1.4628 V  26              0.26 ns
+ff_passives_wcs     1.3481 V  37              0.46 ns
+limit               1.6 V
+==================  ========  ==============  =====================
+
+At ss, -40 C and VDD12 at 1.32 V, V_end is 1.641 V, above the 1.6 V of the v_end row, so a 1.6 V
+input gives a raw code of 0 there. The higher rail speeds up the reference chain, while the sensed
+chain on VS does not follow it. The plan budgets V_end at most 1.45 V at this crossing, which
+needs a longer reference delay. A reference chain of seven 1.5 um stages designed for it gave
+1.396 V at slow on the schematic of the race at 1.32 V, and is not in this tree. The miss is
+listed in signoff/pending. The least V_end, 1.205 V at ff, 85 C and 1.08 V, is above the 0.95 V
+that the plan asks for there.

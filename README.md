@@ -75,9 +75,9 @@ A dash means that the corner is not judged for that bench. "Stops" means that ng
 | VMAX sag after 20 readings at 2.5 V | 38.8 mV | 36.3 mV | 43.4 mV | 50 mV (own row) | startup | C |
 | mutex done delay | 0.49 ns | 0.82 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex | B |
 
-The point bench's 30 mismatch samples at tt read -1.6 or +22.2 mV where they finish, and about
-a third of them stop numerically (signoff/pending gives the count of the latest run). The slow
-discharge stops at 0.544 us, so lsb_3v3 and k are not measured there.
+In run B the point bench's first 16 mismatch samples at tt read +2.0 mV (one -21.8 mV), and one
+stopped numerically at 18 ns while VDDA ramped, so err_3v0_mismatch stays open; the run was ended
+there. The slow discharge stops at 1.789 us, so lsb_3v3 and k are not measured there.
 
 V_end moves with the 1.2 V rail and with temperature. On the schematic of a seven-stage reference
 chain (not in this tree), dV_end/dVDD12 was 0.42 V/V at tt and 0.45 V/V at slow, and dV_end/dT
