@@ -35,61 +35,62 @@ reading, so the calibrated code c = n - n_cal reads back through V = 2.5 V (1 - 
 
 ## Results
 
-The figures below come from `signoff sim signoff/tavsense.toml BENCH --corner CORNER` runs of
-this tree and the one before it, made while the design was last changed. Every bench simulates
-tav_chains, tav_mutex and tav_lshift extracted from their layouts (build/gds, `make layout`) and
+Every figure below comes from one CI run of commit 8b6891f (`bash .ci/run` in a clean clone with
+an empty HOME: 2623 s of wall time and 317 CPU-minutes on 8 cores, ending in SIGNOFF OPEN for
+tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its line names another
+run. Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and
 the other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the
-whole-circuit benches. No figure comes from a model. The column "run" names the tree of each line:
+whole-circuit benches. No figure comes from a model. A dash means that the corner is not judged
+for that bench, and "stops" means that ngspice stopped with "timestep too small"
+(doc/failures.rst).
 
-- A: Cs of MIM and thick-oxide gate, tav_mutex in its first compact drawing (commit e998477).
-- B: this tree, with tav_mutex widened, its request and done gates' inputs exchanged and XM60
-  added, and K_TYP refitted.
-- C: the CI run of the tree before Cs gained its thick-oxide part (2797 s wall and 311 CPU-minutes
-  on 8 cores, SIGNOFF FAIL on err_all at fast), for the benches that this tree has not rerun.
+| figure | tt | slow | fast | limit | bench |
+|---|---|---|---|---|---|
+| largest calibrated error, 1.6 to 3.3 V | 11.5 mV | 24.3 mV | 49.4 mV | 60 mV at tt, 100 mV | sweep |
+| calibrated error at 1.8 V | -10.2 mV | -24.3 mV | +4.1 mV | within 100 mV | sweep |
+| calibrated error at 3.0 V | +2.0 mV | +2.0 mV | -21.8 mV | within 100 mV | sweep |
+| raw codes at 3.3 / 2.5 / 1.6 V | 106 / 71 / 14 | 101 / 66 / 8 | 113 / 80 / 24 | 1.6 V at least 1 | sweep |
+| UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep |
+| energy of a 3.3 V reading | 98.0 pJ | 82.7 pJ | 122.2 pJ | 100 pJ at tt | sweep |
+| enable to first code at 3.3 V | - | 6.25 us | - | 12 us at slow | wake |
+| conversion of 3.3 V, sample start to VALID | - | 2.20 us | - | 6 us at slow | wake |
+| calibrated error at 3.0 V, 30 mismatch samples | 27 at +2.0 mV, 1 at -21.8 mV, 2 stop | - | - | within 60 mV | point |
+| idle current | - | - | 11.5 nA | 30 nA at fast | idle |
+| V_end (VS at the first loss) | 1.4323 V | 1.5077 V | 1.3134 V | 1.6 V | race |
+| WIN setup to TICK | 0.41 ns | 0.26 ns | 0.46 ns | | race |
+| LSB at 3.3 V | 26.15 mV | stops | 26.73 mV | 30 mV | discharge |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.913 / 7.933 / 7.918 / 7.920 / 7.926 | stops | 8.117 / 8.125 / 8.108 / 8.101 / 8.100 | | discharge |
+| k_spread (largest over smallest k, less one) | 0.25 % | stops | 0.31 % | 2.5 % at tt, 4.5 % | discharge |
+| k_fit over 1.6 to 3.3 V | 0.0079246 (k_typ) | stops | 0.0081139 | | discharge |
+| level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift |
+| back-feed, largest | 1.10 nA | 1.44 nA | 5.86 nA | 10 nA | backfeed |
+| VMAX short after ramps | 0 mV | 60 mV | 0.005 mV | 100 mV | startup |
+| largest switch current through the ramps, VDD12 absent at first | 0.53 nA | 0.016 nA | 8.5 nA | 10 nA | startup |
+| VMAX sag after 20 readings at 2.5 V | 38.8 mV | 36.3 mV | 43.5 mV | 50 mV (own row) | startup |
+| mutex done delay | 0.49 ns | 0.82 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex |
 
-A dash means that the corner is not judged for that bench. "Stops" means that ngspice stopped with
-"timestep too small" (doc/failures.rst).
+| drawn block | area |
+|---|---|
+| tav_chains | 397 um2 |
+| tav_mutex | 370 um2 |
+| tav_lshift | 813 um2 (each of three) |
 
-| figure | tt | slow | fast | limit | bench | run |
-|---|---|---|---|---|---|---|
-| largest calibrated error, 1.6 to 3.3 V | 29.3 mV | 22.8 mV | 29.3 mV | 60 mV at tt, 100 mV | sweep | A |
-| calibrated error at 1.8 V | -6.2 mV | -20.3 mV | +8.0 mV | within 100 mV | sweep | A |
-| calibrated error at 3.0 V | -1.6 mV | +22.2 mV | -1.6 mV | within 100 mV | sweep | A |
-| raw codes at 3.3 / 2.5 / 1.6 V | 106 / 72 / 15 | 103 / 67 / 9 | 114 / 80 / 24 | 1.6 V at least 1 | sweep | A |
-| UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep | A |
-| energy of a 3.3 V reading | 93.3 pJ | 79.9 pJ | 115.4 pJ | 100 pJ at tt | sweep | A |
-| enable to first code at 3.3 V | - | 6.39 us | - | 12 us at slow | wake | C |
-| conversion of 3.3 V, sample start to VALID | - | 2.34 us | - | 6 us at slow | wake | C |
-| calibrated error at 3.0 V, 30 mismatch samples | see below | - | - | within 60 mV | point | B |
-| idle current | - | - | 11.6 nA | 30 nA at fast | idle | C |
-| V_end (VS at the first loss) | 1.4323 V | 1.5077 V | 1.3134 V | 1.6 V | race | B |
-| WIN setup to TICK | 0.41 ns | 0.26 ns | 0.46 ns | | race | B |
-| LSB at 3.3 V | 26.15 mV | stops | 26.73 mV | 30 mV | discharge | B |
-| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.913 / 7.933 / 7.918 / 7.920 / 7.926 | stops | 8.117 / 8.125 / 8.108 / 8.101 / 8.100 | | discharge | B |
-| k_spread (largest over smallest k, less one) | 0.25 % | stops | 0.31 % | 2.5 % at tt, 4.5 % | discharge | B |
-| k_fit over 1.6 to 3.3 V | 0.0079246 (k_typ) | stops | 0.0081139 | | discharge | B |
-| level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift | C |
-| back-feed, largest | 1.09 nA | 1.53 nA | 5.93 nA | 10 nA | backfeed | C |
-| VMAX short after ramps | 0 mV | 60 mV | 0.005 mV | 100 mV | startup | C |
-| largest switch current through the ramps, VDD12 absent at first | 0.54 nA | 0.017 nA | 8.5 nA | 10 nA | startup | C |
-| VMAX sag after 20 readings at 2.5 V | 38.8 mV | 36.3 mV | 43.4 mV | 50 mV (own row) | startup | C |
-| mutex done delay | 0.49 ns | 0.82 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex | B |
+Two of the 30 mismatch samples stop numerically (at 18 ns while VDDA ramps, and at 0.43 us), so
+err_3v0_mismatch stays open. The slow discharge stops at 1.789 us, so lsb_3v3 and k are not
+measured there. Energy at tt is 2 pJ inside its limit.
 
-In run B the point bench's first 16 mismatch samples at tt read +2.0 mV (one -21.8 mV), and one
-stopped numerically at 18 ns while VDDA ramped, so err_3v0_mismatch stays open; the run was ended
-there. The slow discharge stops at 1.789 us, so lsb_3v3 and k are not measured there.
+V_end moves with the 1.2 V rail and with temperature. `make crossings` (doc/crossings.rst) gave
+1.641 V at ss, -40 C and VDD12 = 1.32 V, above the 1.6 V limit, and 1.205 V at ff, 85 C and
+1.08 V. On the schematic of a seven-stage reference chain (not in this tree), dV_end/dVDD12 was
+0.42 V/V at tt and 0.45 V/V at slow, and dV_end/dT -0.78 mV/K at tt (27 to 85 C) and
+-0.57 mV/K at slow; the fast and cold runs stopped. RECAL restores the error after such drift:
+`make drift` gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and
+-300 mV at tt, slow and fast, on the schematic before the cells were drawn.
 
-V_end moves with the 1.2 V rail and with temperature. On the schematic of a seven-stage reference
-chain (not in this tree), dV_end/dVDD12 was 0.42 V/V at tt and 0.45 V/V at slow, and dV_end/dT
--0.78 mV/K at tt (27 to 85 C) and -0.57 mV/K at slow; the fast and cold runs stopped. RECAL
-restores the error after such drift: `make drift` gave err_recal_mv +55.7, +41.7 and -42.3 mV
-and err_stale_mv -257, -242 and -300 mV at tt, slow and fast, on the schematic before the cells
-were drawn.
-
-CPU time of one run with the other cores busy: sweep about 53 minutes a corner (20.7 us
-simulated), point about 5.7 minutes a sample, discharge about 5 minutes, race about 3 minutes,
-blk_mutex and the other block benches under a minute. The last complete CI run (run C) took
-2797 s of wall time and 311 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed at.
+CPU time of one run with the other cores busy, from `signoff sim` on this machine: sweep about
+53 minutes a corner (20.7 us simulated), point about 5.7 minutes a sample, discharge about
+5 minutes, race about 3 minutes, blk_mutex and the other block benches under a minute. The CI
+run above took 2623 s and 317 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed at.
 
 ## Commands
 
