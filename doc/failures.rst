@@ -33,8 +33,8 @@ Passive selector in its dead band
 With VSTORE = VCAL = 2.5 V both selector devices sit at zero gate drive, and each reading takes
 about 0.3 pC from VMAX that only subthreshold current returns. Twenty back-to-back readings sag
 VMAX by 206 mV at typical (startup bench). A larger VMAX capacitor lowers the sag a reading but
-lets VMAX lag a ramping source longer, which turns the switches on during start-up. This is still
-open: the fix is an active selector.
+lets VMAX lag a ramping source longer, which turns the switches on during start-up. The fix is
+the active selector described below.
 
 WIN latch keeper at the slow corner
 -----------------------------------
@@ -56,8 +56,8 @@ ngspice fell back to a transient one, which gave NaN at ss and -40 C. The core b
 VDD12, the logic rail, VCAL and VSTORE from 0 V over 10 ns at time zero. The slow race then starts
 from a trivial operating point with no stepping.
 
-Passive selector with both sources ramping (open)
--------------------------------------------------
+Passive selector with both sources ramping
+------------------------------------------
 
 With VCAL and VSTORE ramping together at ss and -40 C, the difference of the two sources (0.7 V)
 stays inside the selector pair's dead band. VMAX stopped at 1.47 V while VCAL was 2.30 V and
@@ -65,9 +65,8 @@ VSTORE 1.99 V, so both switch PMOS conducted from VCAL into VS and on into the s
 the slow race stopped at 465 ns with "timestep too small ... trouble with node vcal". With VMAX
 held by a bench source in a copy of the deck the run still stopped on the same node at 527 ns,
 while the sampler and both shifters alone, at the same corner with VS pulled down in 14 mV steps,
-ran clean. The device behind the stop is not found yet. The active selector of the plan is the
-fix for the first part, and the slow rows stay pending until then. The same copy run with a 10 ps
-maximum step passed 528 ns, so the stop is numerical and moves with the time step.
+ran clean. The same copy run with a 10 ps maximum step passed 528 ns, so the stop is numerical
+and moves with the time step. The active selector below fixes the first part.
 
 Co-simulation outputs at power-up
 ---------------------------------
@@ -92,7 +91,19 @@ Whole-circuit simulation time
 The whole circuit at typical simulated at about 250 CPU-seconds a microsecond of active loop,
 three times the core alone. Twenty kit buffers on the outputs that only the bench reads (CODE,
 RAW and the flags) took a quarter of that (506 against 373 s for the first 2 us), so those
-outputs now leave the bridge directly. The full sweep at typical still takes about 55 CPU-minutes.
+outputs now leave the bridge directly. The full sweep at typical still took about 55 CPU-minutes.
+
+The rest of the gap came from ngspice itself. Copies of the first 0.3 us of the typical sweep
+(wake and calibration sample, loop running) took 2.4 times the time points of the same circuit
+driven by plain sources (1880 against 765 points in 50 ns), and a single static dac_bridge or
+adc_bridge added to the plain copy was enough to bring the count back to 1800. The kit buffers,
+the d_cosim instance and the bridge edges made no difference. ngspice sets the truncation
+tolerance trtol to 1 instead of 7 whenever a deck holds XSPICE code models. With `.option
+xtrtol=7`, the tolerance of the core benches, the copy fell to 800 points in 50 ns and from 88 to
+51 CPU-seconds, and a whole typical sweep gave the same codes but one at 3.0 V in 34 instead of
+about 60 CPU-minutes. The fast sweep with the drawn cells extracted then stopped at 3.92 us with
+"timestep too small", while copies of it ran past 4.3 us with trtol at 1 (539 s) and at 3 (383 s).
+The whole-circuit benches keep ngspice's trtol of 1 until that stop is understood.
 
 Transient fallback in the remaining benches
 -------------------------------------------
@@ -112,35 +123,517 @@ In the CI run, 11 of the 30 mismatch samples of the point bench stopped with "ti
 -14.3 or -37.2 mV at 3.0 V. This is the same numerical stop as on node vcal at slow. Its device is
 not found yet, so err_3v0_mismatch stays pending.
 
-Time points of the whole circuit
---------------------------------
+k slope with VS in the sensed chain
+-----------------------------------
 
-Copies of the first 0.3 us of the typical sweep took 2.4 times the time points of the same circuit
-driven by plain sources (1880 against 765 points in 50 ns), and one static dac_bridge or adc_bridge
-added to the plain copy was enough to bring the count back up. ngspice sets trtol to 1 instead of
-7 whenever a deck holds XSPICE code models. `.option xtrtol=7` halved the CPU time of a typical
-sweep with the same codes, but a fast sweep of a later version of the core then stopped at
-3.92 us with "timestep too small", while copies ran past 4.3 us with trtol at 1 (539 s) and 3
-(383 s). The whole-circuit benches keep ngspice's default until that stop is understood.
+The first sensed chain drew a fraction k of Cs that rose 18 percent from 1.6 to 3.3 V at typical
+(0.00721 to 0.00854). The stages after the MIM node were inverters, and the slow MIM edge kept
+both of their devices on, so their crossover charge grew with VS. The keeper on node a fought the
+clock pull-down at full strength and put 5 fF of gate on node b. The MOS load was more than half
+of the step charge, and the charge per volt of an hv gate rises about 16 percent from 1.6 to
+3.3 V (switched charge table).
 
-Numerical stop with long thin-oxide devices
+Every stage on VS is now released by an earlier node and disabled by a later one. The MIM node
+(24.6 fF) discharges through a switch on b, a footer on CLKS and a limiter whose gate is on VS,
+which sets the delay, and SENSE finishes the discharge. SENSE rises through a pull-up that node a
+shuts before the MIM node rises again. The keeper on node a has its gate on CLKS, so it is weak
+while the clock pulls a down. In a one-step study of the chain the current that flows from VS to
+VSS through a whole stage is 0.8 percent of the step charge at 3.3 V at typical, 1.1 percent at
+slow and 1.0 percent at fast.
+
+`signoff sim signoff/tavsense.toml discharge --corner tt` then gave the figures below (225
+CPU-seconds), and the race bench gave V_end = 1.421 V.
+
+======  =======  =======  =======  =======  =======  =======  =========
+corner  k_1v6    k_2v0    k_2v5    k_3v0    k_3v3    k_fit    lsb_3v3
+======  =======  =======  =======  =======  =======  =======  =========
+tt      0.00693  0.00697  0.00698  0.00700  0.00702  0.00698  23.2 mV
+======  =======  =======  =======  =======  =======  =======  =========
+
+The discharge runs at fast (1.10 us) and slow (1.69 us) stop with "timestep too small ... trouble
+with node vcal", the open numerical stop of the sampler. Intermediate versions of the chain stopped
+the typical run the same way at different times, and one lost its operating point when the limiter
+and the feedback path shared a footer node.
+
+Switch gates held by a subthreshold maximum
 -------------------------------------------
 
-The "timestep too small ... trouble with node vcal" stops name the wrong node. With
-``set ngdebug`` in a copy of a stopped run ngspice reports that vcal is NaN: one Newton step
-leaves NaN in every node, and vcal is only the first node after the bench sources. In copies of a
-race run with the reference stages lengthened, 1.5 and 1.6 um ran clean while 1.7 to 2 um stopped
-between 477 and 517 ns, and switching off the gate current model of the lv devices in a private
-copy of the models removed the stop. Thin-oxide devices longer than 1.6 um are therefore avoided
-in the loop. A second stop with 1.5 um stages remains at slow; its device is not found.
+A first hold-off let the shifter release OUTB without VDD12 and held each switch gate at the
+higher of its source and VMAX with two small PMOS, one gated by VMAX and one by the source. Once
+VMAX caught up with a ramping source both devices turned off together, and the gate was left at
+2.58 V while the source and VMAX sat at 3.0 V. The switch then charged VS to 2.3 V. No passive
+pair of devices can both finish that pull-up and block VMAX from the lower source. The shifter now
+drives both outputs low without VDD12, and tav_sampler reads that pair as a hold and ties each
+PMOS gate to its own source through two PMOS gated by the two shifter outputs. A switch whose gate
+sits at its own source cannot pass current from one source to the other.
 
-Calibrated error at fast with tav_chains drawn
+Switch gates below 0.5 V
+------------------------
+
+With the gate tied to its source through PMOS only, a source ramping over 10 us still drove 30 to
+50 nA through its switch while it was between 0.3 and 0.5 V, where nothing pulls the gate up
+strongly and the lagging well lowers the threshold. A 100 fF cap_cmim from each source to its gate
+node now carries the gate along the ramp, and the switch stays under 1 nA at typical.
+
+Hold-off latch drains VMAX
+--------------------------
+
+The hold-off latch in tav_lshift crossed mid-rail slowly while VDD12 ramped over 2 us, and the
+short inverter and NAND on HOLDB drew enough crowbar current from the three shifters to pull VMAX
+down by 0.35 V. With the switch gates back on the lagging VMAX the storage switch passed 11 nA.
+The HOLDB inverter and the HOLDB devices of the NAND are now long.
+
+Time step too small at sharp edges
+----------------------------------
+
+Runs stopped with "timestep too small ... trouble with node vstore" (or vcal, droop_vstore) at
+typical, where the three hold-off latches clear as VDD12 ramps over 2 us, and at slow, where SELECT
+rises for the third sampling of the droop copy. The stop moved or vanished with the print step
+and with unrelated changes, so it is numerical. The startup bench ramps VDD12 over 100 ns and
+limits the time step of the droop copy to 5 ns. The device behind it is not found.
+
+Switch toggles sag VMAX
+-----------------------
+
+The 150 fF gate caps added about 0.4 pC to each toggle, which VMAX gave up at the end of every
+sampling. With 1 um parallel PMOS VMAX was still 56 mV low 50 ns later at typical. The caps are
+now 100 fF and the parallel PMOS 2 um wide, which leaves 41 mV.
+
+Wells lag a joint ramp when fast
+--------------------------------
+
+With both sources ramping together, the pair sees almost no difference between them and VMAX
+lagged the higher source by 0.34 V. At the fast corner the forward-biased wells dropped the switch
+threshold enough to pass 75 nA. Two wide PMOS with gate and drain on VMAX, one from each source,
+now follow such a ramp. They cannot conduct from VMAX into a lower source.
+
+Dead band at the slow corner
+----------------------------
+
+At ss and -40 C the sources' 0.5 V difference (VSTORE 3.0 V, VCAL 2.5 V) is 0.3 V short of the
+PMOS threshold, so nothing but junction leakage moves VMAX once a ramp ends. VMAX stays 154 mV
+short of VSTORE 13 us after the ramp when VCAL came first, and VDD12 arriving and leaving takes
+another 0.45 pC that is not returned (112 mV). The switches stay off because their gates no longer
+depend on VMAX, but startup_vmax was missed at slow. The wider cross-coupled pair below closes it.
+
+Comparison of equal sources
+---------------------------
+
+With VSTORE and VCAL both at 2.5 V the symmetric latch hung at mid-rail for 17 ns after SELECT
+rose, with both parallel PMOS half on. The VCAL side of the latch is now 10 percent wider, so a
+tie resolves to VCAL at once. Mismatch still decides any difference above a few millivolts.
+
+Channel wiring of the first layout
+----------------------------------
+
+The first gdstk layout gave every net its own Metal3 track in a channel between the NMOS and PMOS
+rows, with every source, gate and drain brought to it on a riser at 0.5 um pitch. Extraction
+showed 10 to 24 fF on inner nodes, against the 0.5 to 3 fF of wire load that the schematics
+carried. At the slow corner the slowest edge of tav_lshift on a 1.6 V rail went from 2.2 ns
+(schematic) to 6.4 ns, and at typical the step charge of tav_chains at 3.3 V went from 137 fC to
+300 fC. Two causes dominated: Magic's sidewall coupling between wires at the least space (about
+0.18 fF/um on Metal2 to Metal4) and risers several microns long. The script now ties sources and
+drains on a supply to a Metal1 rail along the far side of each row, places each track near its
+vias and lets nets share tracks, keeps risers 0.75 um and tracks 1.0 um apart, and puts the rows
+close together. The sensed and reference PMOS of tav_chains sit in two rows, one on each side of
+the NMOS, so that their wells do not alternate along the row, and the MIM capacitor sits above the
+row, over the middle of the wiring of its node. The edge of tav_lshift became 2.9 ns and the step charge
+212 fC (216 fC at slow).
+
+That step charge still missed the 186 fC that a 30 mV step on the 6.2 pF capacitor allows,
+because the interleaved reference stages lengthened every sensed track (about 28 fF of wiring on
+the nodes that VS charges).
+
+Compact sensed block of tav_chains
+----------------------------------
+
+The sensed devices of tav_chains are now drawn as one block between the reference inverters
+(three on each side, the clock complement beside the block). Devices in series share their
+diffusion, so the inner nodes (s_pb, s_ps, s_qm, s_q2, s_fm) carry no contact and almost no
+wiring, and s_pa is a short Metal1 jumper beside the VS rail. The other sensed nets run on tracks
+in a single channel between the NMOS and PMOS rows, alternating between Metal2 and Metal3. The MIM
+sits over the block, on a via stack from the s_m track. The reference chain crosses below the block
+on Metal3.
+
+Removing the wiring capacitors of one net at a time from the extracted netlist showed that a
+femtofarad between two sensed nets costs about 11 fC a step, against about 3.5 fC to a supply. The
+placement and the track order therefore weigh the coupling between sensed nets, and between sensed
+nets and the clocks, above plain length. The extracted wiring on the nodes that VS charges is now
+about 12 fF in all.
+
+=============================  ===========
+net                            wiring (fF)
+=============================  ===========
+s_a                            3.2
+s_b                            3.5
+s_m                            3.8
+SENSE                          3.2
+s_pa                           0.6
+s_pb, s_ps, s_qm, s_q2, s_fm   under 0.05
+=============================  ===========
+
+Each figure counts the coupling to the other sensed nets too. With the 24.6 fF MIM load the step
+charge was 175 / 180 / 185 fC (fast, tt, slow), but the discharge bench gave an LSB at 3.3 V of
+28.9 mV at tt and 31.2 mV at fast. The MIM load is now 19.8 fF (4.0 by 3.2 um), which gives
+161 / 163 / 167 fC.
+
+The done delay of tav_mutex is 0.86 / 1.50 / 0.58 ns (tt, slow, fast) with its shared block placed
+beside the reference side, whose edge sets DONE. Slow still misses the 1 ns row. Removing each net's
+wiring at slow showed rb, rreq, o2 and g2 costing 0.24 to 0.34 ns each, and 0.67 ns with no wiring
+at all, so the mutex needs the same compact drawing as the chains.
+
+Compact drawing of tav_mutex
+----------------------------
+
+tav_mutex is now drawn as tav_chains is, in one NMOS row and one PMOS row with a single channel
+between them, and devices in series share their diffusion. The sense side mirrors the reference
+side about the cross-coupled NAND pair, and the done gate sits right beside the reference
+requests, followed by a tap, the done inverters and the WIN latch. With its first sizes the cell
+was 41.8 by 6.5 um (274 um², against 918 um² before).
+
+Three measures did most of the work. Gates of one net that stand above one another are joined by
+poly across the channel instead of a Metal1 column, because a gate column beside the drain column
+of its own stage coupled the two nets by about 0.2 fF/um, and their opposite edges double that.
+The outputs rb and sb of the thick-oxide inputs join their gates on Metal1 along the gate pads
+of each row, with the poly bridge between the rows, so they use no track. g1, ck and ckb, and the
+branch of sreq to the done gate, run on Metal3 over the rows. With every net in the channel the
+first draft needed 4.1 um between the rows, and these measures brought it to 2.6 um. The extracted
+wiring of the cell fell from 65.1 to 41.6 fF.
+
+=======  ===========================  ===================  ===================
+net      placement generator (fF)     compact (fF)         widened (fF)
+=======  ===========================  ===================  ===================
+rb       1.82                         1.22                 1.22
+rreq     4.18                         4.34                 4.42
+o2       4.53                         4.11                 4.31
+g2       2.84                         1.92                 1.99
+n5       1.84                         1.64                 1.84
+doneb    2.87                         1.82                 1.92
+donei    3.14                         2.76                 2.98
+donei2   2.82                         2.32                 2.36
+DONE     1.06                         0.81                 0.79
+=======  ===========================  ===================  ===================
+
+Each figure is the extracted wiring at slow, with the coupling to every other net. rreq did not
+shrink, because it runs about 10 um from the arbiter on the axis to the done gate beyond the
+reference side. The widened cell is described below.
+
+With the first sizes the slow corner missed the 1 ns row. With no wiring at all the compact cell
+gave 0.69 ns at slow, and removing one net's wiring at a time saved 0.20 ns (rreq), 0.18 ns (rb),
+0.15 ns (o2), 0.12 ns (g2), 0.09 ns (donei), 0.06 ns (doneb, donei2) and 0.04 ns (n5). rb alone
+costs about 0.15 ns a femtofarad, because the 0.3/0.45 um hv NMOS of the reference input pulls it
+down from a 1.08 V gate at -40 C. Its poly bridge and pad bars are close to the least wiring that a
+two-row drawing allows, so the done path was widened instead of drawn tighter.
+
+Every device from the requests to the done inverters is now wider, and each sense-side device
+takes the width of the reference device that it mirrors, so the two requests stay matched. XM13
+is narrower instead, because its gate loads rb, and rreq then rises earlier on the falling rb.
+The thick-oxide inputs (XM1 to XM4) keep their sizes, because their gates load the two chains.
+
+==========  =============  ===========  ============
+device      sense mirror   first (um)   widened (um)
+==========  =============  ===========  ============
+XM11, XM12  XM7, XM8       0.6          1.2
+XM13        XM9            0.3          0.15
+XM21, XM22  XM17, XM18     0.6          1.5
+XM25        XM23           0.3          0.9
+XM27        none           0.6          1.2
+XM29        XM28           0.6          1.2
+XM32        none           0.6          2.4
+XM39        none           0.3          0.9
+==========  =============  ===========  ============
+
+The deeper rows make the cell 41.8 by 8.4 um (351 um²). The channel and the track order are the
+same as before, and the wiring grew by less than 1 fF.
+
+===========  =========  ====================  ========  ==================  ================
+corner       schematic  placement generator   compact   schematic, widened  compact, widened
+===========  =========  ====================  ========  ==================  ================
+tt           0.52 ns    0.86 ns               0.76 ns   0.45 ns             0.55 ns
+slow         0.87 ns    1.50 ns               1.32 ns   0.77 ns             0.97 ns
+fast         0.37 ns    0.58 ns               0.51 ns   0.31 ns             0.37 ns
+===========  =========  ====================  ========  ==================  ================
+
+The widened cell meets the 1 ns row at every corner, and WIN holds the earlier request in both
+orders at every corner. The margin at slow is only 28 ps. The race with the reference edge first
+sets the delay, and its edges reach half of VDDA at these times after REF at slow:
+
+=======  ==========
+net      time (ns)
+=======  ==========
+rb       0.26
+rreq     0.52
+o2       0.63
+g2       0.73
+doneb    0.82
+donei    0.88
+donei2   0.93
+DONE     0.97
+=======  ==========
+
+Half of the delay is the slow fall of rb through the thick-oxide input and the rise of rreq that
+waits for it, which no later device can shorten. In a copy of the slow extracted netlist,
+doubling XM4 and its mirror XM2 as well gave 0.79 ns. That would add gate capacitance on REF and
+SENSE, which the reference chain and the sensed chain drive, so the inputs are left as they are.
+The last changes tried in such copies gave 10 ps or less each. The figures come from
+``signoff run signoff/tav_mutex.toml`` (extracted) and from ngspice on copies of its decks (the
+schematic column, the node times and the trial sizes).
+
+Input offset of tav_mutex at the slow corner
+--------------------------------------------
+
+With REF leading SENSE by only 0.5 ns, the extracted tav_mutex at ss, 1.08 V and -40 C granted the
+sense side. The sense input swings to the sampled voltage (1.8 V in the bench) and the reference
+input only to VDDA, so the sensed edge gains about 0.5 ns through the matched thick-oxide stages
+and request gates, both requests reach the arbiter together, and the layout's wiring removes the
+little margin that the schematic had. The mutex bench now races edges 2 ns apart. The offset is
+calibrated out with n_cal as long as it is stable, but it moves V_end with VDDA and temperature.
+
+Layout rule slips
+-----------------
+
+The inputs of the request and done gates were later exchanged so that the late edge drives the
+device at the output (see "Numerical stop named on vcal or vstore"). rb and sb then lost their
+Metal1 bars and run in the channel, and XM2 and XM4 are twice as wide (0.6 um) to pay for that
+wiring. The cell is 44.1 by 8.4 um, and ``signoff run signoff/tav_mutex.toml`` gave 0.49, 0.82
+and 0.34 ns at tt, slow and fast, with DRC and LVS clean.
+
+The first drafts failed the deck on contact space (contacts 0.34 um apart rounded to 0.175 um),
+on the two contacts of a tap placed 0.11 um apart, on Metal1 notches between a contact strip and
+its riser pad, on the Metal2 area of risers whose track lay level with the via, on the space
+between Metal3 tracks and the via stack pads of wide PMOS, and on pSD gaps between PMOS that the
+stage alignment placed apart. Contacts now sit 0.36 um apart, a tap is 0.7 um tall, pads and stubs
+share one height, risers are at least 0.6 um long, every riser via sits at one height, and pSD
+covers each run of PMOS between taps.
+
+Both PMOS rows on one Metal4 column
+-----------------------------------
+
+The first three-row tav_chains shorted VS to VDDA: a sensed PMOS above and a reference PMOS below
+the NMOS row had risers at the same x, both on Metal4, running past each other to their tracks.
+LVS reported the short. Columns of the two PMOS rows are now never placed above one another.
+
+Race bench stop after the first loss
+------------------------------------
+
+One of the intermediate layouts stopped the race bench at typical with 'timestep too small ...
+trouble with node vcal' at 1.01 us, 0.3 us after the first loss, while the sensed chain was still
+switching at VS = 1.26 V. The trace up to the stop gave V_end 1.494 V, and the present layout runs
+the bench to its end. The stop is the one already seen at the slow corner on the schematic, and
+its device has not been found.
+
+VMAX short after a ramp inside the dead band
+--------------------------------------------
+
+With VDD12 absent SELECT cannot act, and at ss and -40 C VMAX stayed 155 mV below a storage node
+that ramped to 3.0 V after VCAL had settled at 2.5 V (startup bench, case 4, measured 13 us
+after the ramp). The 0.5 V between the sources is inside the cross-coupled pair's dead band, so
+only subthreshold current of the pair charged the 4 pF reservoir. Ten times wider diode devices
+from each source (XM27, XM28) changed nothing (159.6 mV), because their gate sits on VMAX and
+their drive is the shortfall itself. Five times wider cross-coupled devices, whose gate sits on
+the other source, cut the shortfall to 60 mV in the worst of the eight cases (ten times wider:
+24 mV), at the cost of more leakage into the lower source when fast and hot: the backfeed bench
+gave 5.9 nA at fast with five times and 9.96 nA with ten times (limit 10 nA). The pair is now
+five times wider. Runs: ngspice on copies of the startup deck at slow and of the backfeed deck at
+fast with the pair resized.
+
+Numerical stop named on vcal or vstore
+--------------------------------------
+
+The core benches stop with "timestep too small ... trouble with node vcal" (vstore in the point
+bench). The named node is not where the fault sits. ngspice names the first node in its matrix
+that fails the convergence test, and vcal is the first node after the bench's sources. With
+``set ngdebug`` in a copy of a stopped run, ngspice reports "non-convergence, node vcal is nan":
+one Newton step has left NaN in every node, and each later attempt starts from it, so the step
+shrinks to 1e-21 s. With vntol raised to 10 uV the same copy named vddl, a node held by a source.
+
+Lengthening the five reference stages to 1.7 um or more made the stop nearly certain: race and
+race_hv stopped at tt, slow and fast between 0.48 and 1.08 us. In a copy of the typical race_hv run cut
+at 0.8 us, only the length of the reference PMOS mattered:
+
+==========================  ===================
+reference stages            typical race_hv
+==========================  ===================
+PMOS and NMOS 1.5 um        runs to 0.8 us
+PMOS and NMOS 1.6 um        runs to 0.8 us
+PMOS and NMOS 1.7 um        stops at 477 ns
+PMOS and NMOS 1.8 um        stops at 517 ns
+PMOS and NMOS 1.9 or 2 um   stops at 508 or 482 ns
+PMOS 1.8 um, NMOS 1.5 um    stops at 500 ns
+PMOS 1.5 um, NMOS 1.8 um    runs to 0.8 us
+all 1.8 um, lv swigate = 0  runs to 0.8 us
+==========================  ===================
+
+Switching off GIDL, impact ionisation or the junctions in a copy of the lv models left the stop in
+place, while switching off the gate current model (swigate) removed it. The cause is the gate
+current model of the thin-oxide PMOS at 1.7 um and longer. A chain with 1.5 um PMOS and 2.2 um
+NMOS then stopped the slow race_hv run at 775 ns, and a copy with the NMOS back at 1.5 um ran to
+0.9 us, while switching off swigate did not help there. Thin-oxide devices longer than 1.6 um are
+therefore avoided in the loop. A reference chain that takes its longer delay from seven stages of
+1.5 um instead of five is designed for V_end at ss, -40 C and 1.32 V and is not in the core yet. Each device alone, held at the voltages of the last accepted point or
+extrapolated up to ten steps ahead, gave finite currents, conductances and charges, so the NaN
+arises inside Newton's iterations and not at a bias that the circuit settles to.
+
+A second stop remained with 1.5 um stages: the slow race at 1.257 us and the slow discharge at
+0.639 us, and copies of the discharge with a 0.7 or 1 ns print step at 0.852 and 0.868 us. It is
+a divergence of Newton's iterations in the done gate of tav_mutex, not a model that fails at a
+voltage the circuit reaches.
+
+A copy of the slow race loaded the kit's PSP library through a small OSDI wrapper that passes
+every evaluation on to psp103.osdi and reports any current, charge or conductance that is not
+finite, with the device's terminal voltages. The first NaN came from XM24 of tav_siggen
+(sg13_lv_nmos, keeper of the CONV latch) at 1.25687 us, with its drain at -4.4e10 V. No device
+returned NaN while its terminals were inside the rails. Within that time point the iterates had
+gone from the rails to 2.3 V, 108 V and 1e10 V before the first NaN.
+
+The divergence starts at n6, the node between XM30 (gate rreq, on VDDA) and XM31 (gate sreq, on
+doneb). At ss, 1.08 V and -40 C the thick-oxide input stage lifts rb slowly, so rreq spends about
+a nanosecond between 0.3 and 0.5 V after REF falls. ngspice accepted a point in that state and
+tried a 0.28 ns step. The first iteration put rreq at -0.30 V and n6 at 2.35 V, 1.3 V above
+VDDA, which turned XM31 on although sreq was high, and doneb, held only by its keeper, followed
+n6 past the rail. In each of the four stopped runs above, n6 passes VDDA and doneb rises to between
+0.7 and 4.5 V within four iterations. The kit's PSP model, loaded through OSDI, has
+no limit on the voltage step between iterations, unlike ngspice's built-in MOS models, and a
+retry starts from the last iterate, so one NaN makes every smaller step fail as well.
+
+The wrapper also shows a self-conductance of up to 1e33 S on the induced gate noise node (NOI) of
+PSP devices that are off at -40 C. No current flows in that node outside a noise analysis, so it
+stays at 0 V and took no part in these stops.
+
+The cure follows one rule in the PMOS stacks of tav_mutex that take the slow edges of the
+thick-oxide stages. The late input drives the device next to the output, and the device on VDDA
+takes the static or earlier input. The stack node is then either tied to VDDA already when the
+slow edge turns the stack on, or it only shares charge with the output, so no iteration charges
+it from the rail past it. In the done gate, XM30 and XM31 exchange their gates, so that sreq
+drives the device on VDDA and rreq the one on doneb. Copies of the slow decks with only that
+exchange, made in the extracted netlist, gave:
+
+=============================  =====================  =====================
+slow run                       rreq on VDDA           sreq on VDDA
+=============================  =====================  =====================
+race, 0.5 ns print step        stops at 1.257 us      finishes
+race, 0.4 or 0.7 ns            finishes               finishes
+discharge, 0.5 ns              stops at 0.639 us      finishes
+discharge, 0.7 ns              stops at 0.852 us      finishes
+discharge, 1 ns                stops at 0.868 us      finishes
+=============================  =====================  =====================
+
+With the exchange in the schematic and the layout redrawn, the slow discharge stopped at 38 ns
+instead, before the conversion, while VDDA was still rising through 1.0 V. The master of the WIN
+latch is closed during power-up and hung near its metastable point (mst 0.38 V, mstb 0.62 V), the
+slave followed it through a transmission gate that barely conducts at that rail, and one
+iteration took slv to 55 V. An sg13_lv_nmos of 1 by 1 um with its gate on mst and its other
+terminals on VSS (XM60) keeps mst low while VDDA ramps, so the latch powers up in its idle state
+(WIN low).
+
+A copy of the slow discharge with the exchange, XM60 and a 0.7 ns print step then stopped at
+1.86 us in the sensed request gate, where sb falls slowly onto XM7 on VDDA while convb holds XM8
+on. The first iterations took the stack node n1 to 2.07 V and sreq to 3.4 V. XM7 and XM8 therefore
+exchange sb and convb by the same rule, and XM11 and XM12 exchange rb and the tied input, so that
+the two requests stay matched. With all three changes in tav_mutex, drawn and extracted (LVS
+matched), `signoff sim signoff/tavsense.toml` gave:
+
+=========  ======  =================  ========  ========  ========  ===========
+bench      corner  v_end_v            lsb_3v3   k_fit     k_spread  CPU-seconds
+=========  ======  =================  ========  ========  ========  ===========
+race       slow    1.4904 V (raw 26)                                160
+discharge  slow                       24.50 mV  0.007344  0.0169    318
+race       tt      1.4234 V (raw 30)                                152
+discharge  tt                         26.23 mV  0.007916  0.0123    309
+race       fast    1.3122 V (raw 37)                                164
+=========  ======  =================  ========  ========  ========  ===========
+
+The figures without the changes at tt are 1.4234 V, 26.23 mV and k_fit 0.007917. The slow V_end
+equals that of the trace of the stopped run (1.4904 V). With XM60 and the request gates, WIN
+changes closer to TICK, and its setup fell from 0.25 to 0.15 ns in the slow race and from 0.40 to
+0.34 ns at tt. Copies of the slow discharge with all three changes and a 0.7 or 1 ns print step,
+and of the slow race with 0.7 ns, also finished with the same codes (108 and 26). These runs were
+made on copies of the tree before Cs gained its thick-oxide part and before the compact drawing
+of tav_mutex.
+
+All three changes are now in the cell. The compact drawing joined rb and sb to their gates with
+Metal1 bars along the gate pads, and with the late input on the device at the output that bar
+would have crossed the request's own contact, so no channel routed. rb and sb now reach their
+gates through the channel, with the lower request strips reordered so that each gate stands under
+the PMOS gate of the same net and a poly bridge joins them. The extra wiring on rb raised
+mutex_done at slow to 1.08 ns, and the thick-oxide pull-downs XM2 and XM4, twice as wide, bring it
+to 0.82 ns (0.49 ns at tt and 0.34 ns at fast). On this tree, drawn and extracted,
+``signoff sim signoff/tavsense.toml race`` finished at every corner (V_end 1.4323 V at tt,
+1.5077 V at slow and 1.3134 V at fast). The slow discharge stopped later than before, at 1.789 us
+instead of 0.544 us, in the middle of its conversion, so its device is still to be found and
+lsb_3v3 at slow stays listed in signoff/pending.
+
+Calibrated error at fast with the drawn chains
 ----------------------------------------------
 
-A version of the core with the crowbar-free sensed chain, the active selector and tav_chains,
-tav_mutex and tav_lshift extracted from their layouts read 3.3 V as 3.1986 V at fast in its CI
-run (err_all 101.4 mV against 100 mV), with k at fast 9.2 percent above k_typ. The extracted
-wiring and the MOS charge do not follow the cap corner while both MIM capacitors do, and the
-layout had cut the MIM load to 19.8 fF to keep the LSB at 3.3 V under 30 mV. That version is
-therefore not the design here. A larger MIM share of the step charge, with Cs raised to keep the
-LSB, is the planned fix.
+The CI run of the tree with tav_chains drawn (2797 s wall, 311 CPU-minutes on 8 cores) read
+3.3 V as 3.1986 V at fast, 101.4 mV low against the 100 mV of err_all, while tt read within
+20 mV. With tav_chains extracted and its MIM load cut to 19.8 fF, k at fast was 9.2 percent above
+k_typ (0.00865 against 0.00792), against 9.8 percent in the first cut. About 77 mV of the error at
+3.3 V came from that ratio and the rest from the rounding of one code.
+
+The cause is the make-up of the two charges whose ratio is k. Cs was all MIM, while only about
+40 percent of the step charge is the chains' MIM load and the rest is thick-oxide gate, junction
+and extracted wiring. At bcs the MIM loses 10 percent while the oxide gains about 4 percent (toxo
+0.96 at ff), so k rose by the non-MIM share of that difference. A larger MIM load would dilute
+the rest only at the cost of energy, which was already 93 pJ of the 100 pJ allowed.
+
+Cs is now 3.4 pF of MIM beside 2.8 pF of inverted hv NMOS gate (four 40/4 um devices), so it
+has about the same mixture as the step charge and keeps its total at tt. In
+``signoff sim signoff/tavsense.toml discharge`` with the extracted core, k_fit went from
+0.00792 to 0.00787 at tt and from 0.00865 to 0.00805 at fast (2.3 percent above k_typ), k_spread
+from 1.24 to 0.23 percent at tt and 0.43 percent at fast, and lsb_3v3 at fast from 28.6 to
+26.5 mV. The NMOS gate capacitance rises 3.7 percent between 1.4 and 3.3 V at tt, and the k
+figures above include it.
+
+The 30 point samples of that CI run also read no value in 24 cases, because the extracted loop
+steps at about 13 ns and the bench's conversion windows were sized for 11 ns.
+
+Point windows for the extracted loop
+------------------------------------
+
+The point bench's conversion windows were sized for a loop at 11 ns a step. The extracted loop
+steps at 13.0 ns at typical, and up to 13.6 ns over the last steps before the loss, so the
+nominal run fitted its 2.5 V code of 71 into the first window with no tick to spare, and WIN
+was still high at all 94 ticks of the second window. The nominal codes are 71 at 2.5 V and 94
+at 3.0 V. Each window now holds the first tick (7 ns after RUN), 20 percent more steps than its
+code at the mean step of 13.05 ns, and two steps more, which gives 1160 and 1510 ns.
+
+A fixed window costs its full length in every sample, so the bench ends each conversion at its
+loss instead. ngspice stops at the first tick that WIN loses (``stop when``), the control script
+alters the PWL sources of RUN, CONV, SELECT and SAMP_STORE so that RUN falls 2 ns later and the
+store phase follows with the deck's own steps, and the transient ends 2 ns after the store
+conversion's loss. A copy with fixed windows read the same nominal codes. A sample whose loss
+falls outside its window keeps the deck's timing, and tavcodes then reports the conversion
+without a losing tick. The calibration sample is 100 ns, because VS settles to 0.02 mV of VCAL
+in that time. The store sample keeps 150 ns, because VS is still 0.7 mV short of VSTORE at its
+end.
+
+The runs below are ``signoff sim signoff/tavsense.toml point --corner tt``, with three to eight
+runs sharing the machine's 8 cores, on the tree before part of Cs became thick-oxide gate. Samples 20001 and 20002 are those of ``--seed 2``,
+and 30001 and 30002 those of ``--seed 3``.
+
+==================================  =========  ===========  =====  =====  ==========
+deck                                simulated  CPU seconds  n_cal  n_3v0  err_3v0_mv
+==================================  =========  ===========  =====  =====  ==========
+11 ns windows, nominal              2.68 us    321          71     none   none
+fixed 1160 and 1530 ns, nominal     3.15 us    400          71     94     +1.5
+stopped at each loss, nominal       2.63 us    328          71     94     +1.5
+stopped at each loss, sample 1      2.64 us    342          71     94     +1.5
+stopped at each loss, sample 2      2.70 us    352          74     97     +1.5
+stopped at each loss, sample 20001  2.57 us    335          69     92     +1.5
+stopped at each loss, sample 20002  2.68 us    352          73     95     -22.2
+stopped at each loss, sample 30001  2.69 us    351          73     96     +1.5
+stopped at each loss, sample 30002  2.64 us    346          72     95     +1.5
+==================================  =========  ===========  =====  =====  ==========
+
+The conversions take about 15 time points a nanosecond and the sample phases about 4, so the
+CPU time follows the number of steps converted. Only 2 percent of the time points sit at the
+0.5 ns print step, so a larger print step would save little, and it stays. A copy with an 80 ns
+calibration sample and 10 ns from each sample to CONV and from CONV to RUN was 60 ns shorter
+and saved under 1 percent of the time points. Its mismatch samples read the same codes, but its
+nominal read 95 at 3.0 V, because tick 94 came at VS = 1.43098 V, which won, where the kept
+deck's lost at 1.43096 V. That copy is not used.
+
+At 170 CPU-seconds a microsecond, as in CI, one sample costs about 7.5 CPU-minutes, and the 30
+samples of err_3v0_mismatch about 225. The two conversions alone are 2.2 us of that.
