@@ -10,12 +10,14 @@ XM4 rb REF VSS VSS sg13_hv_nmos w=0.6u l=0.45u  $ pulls rb down from a 1.08 V ga
 * requests, the sensed one gated by conv
 XM5 convb CONV VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM6 convb CONV VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* The late input of each PMOS stack drives the device at the output, so the inner node is
+* already at VDDA when the slow edge arrives and no Newton step can carry it past the rail.
 XM7 n1 convb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ matches XM11
 XM8 sreq sb n1 VDDA sg13_lv_pmos w=1.2u l=0.13u  $ matches XM12
 XM9 sreq sb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ matches XM13
 XM10 sreq convb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XM11 n2 VSS VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ drives rreq and its 4.4 fF of wiring to the done gate from the slow rb edge at -40 C
-XM12 rreq rb n2 VDDA sg13_lv_pmos w=1.2u l=0.13u  $ second input tied low to match the sensed side, as wide as XM11
+XM11 n2 VSS VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ second input tied low to match the sensed side, as wide as XM12
+XM12 rreq rb n2 VDDA sg13_lv_pmos w=1.2u l=0.13u  $ drives rreq and its 4.4 fF of wiring to the done gate from the slow rb edge at -40 C
 XM13 rreq rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ narrow, so rb carries less gate and rreq rises early on the falling rb
 XM14 rreq VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

@@ -25,7 +25,8 @@ Level shifter, back-feed and start-up
 
 These figures come from ``BENCHES="lshift backfeed startup" make crossings`` on commit e998477
 (Cs of MIM and thick-oxide gate, tav_chains, tav_mutex and tav_lshift extracted from the
-layouts of that commit). Every row held except at ff_cold, where the start-up run stopped.
+layouts of that commit). The cells and decks that these benches use have not changed since, so
+the figures hold for this tree. Every row held except at ff_cold, where the start-up run stopped.
 
 ==================  ==========  =============  ===============  ================  ============
 crossing            lshift_1v6  backfeed (nA)  VMAX short (mV)  switch, max (nA)  VMAX sag (mV)
@@ -42,15 +43,15 @@ limit               1           10             100              10              
 The start-up run at ff_cold stopped at 8.94 us with "timestep too small ... trouble with node
 droop_vstore", while VSTORE was still ramping in the start-up part of the deck and the second part
 was repeating its readings at 2.5 V. Which of the two parts holds the failing device was not
-found. The stop is listed in signoff/pending. At ff_passives_wcs the largest switch current during the ramps is 9.0 nA,
-the least margin of the table.
+found. The stop is listed in signoff/pending. At ff_passives_wcs the largest switch current
+during the ramps is 9.0 nA, the least margin of the table.
 
 Race
 ----
 
 These figures come from ``BENCHES="race" make crossings`` on commit 01b11c4 with the
-layouts of that tree (tav_mutex with its exchanged request and done inputs and XM60). Every run
-finished.
+layouts of that tree (tav_mutex with its exchanged request and done inputs and XM60), whose
+cells are those of this tree. Every run finished.
 
 ==================  ========  ==============  =====================
 crossing            V_end     raw code 1.8 V  WIN setup to TICK

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work, and the revised plan again after the first cut. Each
 finding below gives the failing case, its severity, the fix and the run or test that covers it.
 "Not built yet" means that the covering run belongs to later work and is listed in
-signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, on the schematic.
+signoff/pending. "CI run" is the run of .ci/run whose figures the README lists (commit
+8b6891f), with tav_chains, tav_mutex and tav_lshift extracted from their layouts and the other
+blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -105,16 +107,16 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - repeated readings near 2.5 V drain VMAX
      - serious
      - active selector strobed by SELECT
-     - startup bench droop copy, own row vmax_repeat: 39.4, 36.9 and 44.3 mV at tt, slow and
-       fast (signoff sim, limit 50); make sweep-long (20 readings at 2.5 V in the whole circuit)
-       is built and not run
+     - startup bench droop copy, own row vmax_repeat: 38.8, 36.3 and 43.5 mV at tt, slow and
+       fast (CI run, limit 50); make sweep-long (20 readings at 2.5 V in the whole circuit) is
+       built and not run
    * - DR17
      - both switches turn on while VDD12 is absent
      - serious
      - hold-off in tav_lshift that needs only VMAX
      - startup bench, VDD12 absent through the source ramps, ramped last and removed first:
-       largest switch current 0.54, 0.02 and 8.7 nA at tt, slow and fast (signoff sim, limit
-       10); backfeed bench part with VDD12 at 0 V
+       largest switch current 0.53, 0.016 and 8.5 nA at tt, slow and fast (CI run, limit 10);
+       backfeed bench part with VDD12 at 0 V, at most 5.86 nA (CI run)
    * - DR18
      - supply or temperature drift after calibration
      - serious
@@ -138,8 +140,8 @@ signoff/pending. "CI run" is the run of .ci/run whose figures the README lists, 
      - the startup rows still rest on the passive pair
      - serious
      - each off switch's PMOS gate held at the higher of its source and VMAX
-     - startup bench: startup_off met at every corner, startup_vmax 0.002, 60 and 0.019 mV at
-       tt, slow and fast after the cross-coupled pair was widened (doc/failures.rst)
+     - startup bench: startup_off met at every corner, startup_vmax 0, 60 and 0.005 mV at tt,
+       slow and fast after the cross-coupled pair was widened (CI run; doc/failures.rst)
    * - DR22
      - V_end passes 1.6 V at ss, -40 C and VDD12 = 1.32 V
      - serious

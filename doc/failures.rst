@@ -379,6 +379,17 @@ The last changes tried in such copies gave 10 ps or less each. The figures come 
 ``signoff run signoff/tav_mutex.toml`` (extracted) and from ngspice on copies of its decks (the
 schematic column, the node times and the trial sizes).
 
+The inputs of the request and done gates were later exchanged so that the late edge drives the
+device at the output (see "Numerical stop named on vcal or vstore"). rb and sb then lost their
+Metal1 bars and run in the channel, and XM2 and XM4 are twice as wide (0.6 um) to pay for that
+wiring. The cell is 44.1 by 8.4 um, and ``signoff run signoff/tav_mutex.toml`` gave 0.49, 0.82
+and 0.34 ns at tt, slow and fast, with DRC and LVS clean.
+
+XM60, the power-up load of the WIN master, was first placed inside the latch strip between two
+VSS diffusions. The shift it gave the rest of the strip left two single-contact Metal1 pads of
+0.068 um² (least area 0.09 um²), and DRC failed. XM60 now has its own strip after the latch, and
+DRC is clean.
+
 Input offset of tav_mutex at the slow corner
 --------------------------------------------
 
@@ -391,12 +402,6 @@ calibrated out with n_cal as long as it is stable, but it moves V_end with VDDA 
 
 Layout rule slips
 -----------------
-
-The inputs of the request and done gates were later exchanged so that the late edge drives the
-device at the output (see "Numerical stop named on vcal or vstore"). rb and sb then lost their
-Metal1 bars and run in the channel, and XM2 and XM4 are twice as wide (0.6 um) to pay for that
-wiring. The cell is 44.1 by 8.4 um, and ``signoff run signoff/tav_mutex.toml`` gave 0.49, 0.82
-and 0.34 ns at tt, slow and fast, with DRC and LVS clean.
 
 The first drafts failed the deck on contact space (contacts 0.34 um apart rounded to 0.175 um),
 on the two contacts of a tap placed 0.11 um apart, on Metal1 notches between a contact strip and
@@ -610,8 +615,8 @@ in that time. The store sample keeps 150 ns, because VS is still 0.7 mV short of
 end.
 
 The runs below are ``signoff sim signoff/tavsense.toml point --corner tt``, with three to eight
-runs sharing the machine's 8 cores, on the tree before part of Cs became thick-oxide gate. Samples 20001 and 20002 are those of ``--seed 2``,
-and 30001 and 30002 those of ``--seed 3``.
+runs sharing the machine's 8 cores, on the tree before part of Cs became thick-oxide gate.
+Samples 20001 and 20002 are those of ``--seed 2``, and 30001 and 30002 those of ``--seed 3``.
 
 ==================================  =========  ===========  =====  =====  ==========
 deck                                simulated  CPU seconds  n_cal  n_3v0  err_3v0_mv
@@ -637,3 +642,38 @@ deck's lost at 1.43096 V. That copy is not used.
 
 At 170 CPU-seconds a microsecond, as in CI, one sample costs about 7.5 CPU-minutes, and the 30
 samples of err_3v0_mismatch about 225. The two conversions alone are 2.2 us of that.
+
+Mismatch samples that stop while VDDA ramps
+-------------------------------------------
+
+After the mutex cure, 2 of the 30 point samples of the CI run of commit 8b6891f still stop with
+"timestep too small": sample 15 at 18.5 ns and sample 24 at 0.43 us. At the last point before
+the stop of sample 15, VDDA is at 0.68 V and still rising after EN, and nearly every node of
+tav_siggen and tav_mutex sits between 0.2 and 0.5 V, so the thin-oxide logic is in no defined
+state. The tree before the cure stopped 10 of its 30 samples at times from 18 ns to 2.1 us. On
+that tree, a footer that held the floating FOOT node of tav_maxsel's comparison latch at VSS (FOOT
+sat at -0.27 V at such a stop) let three of five stopped samples finish, but the other two stopped
+later instead. The footer is not the cause, so it was not kept. The power-up
+stop needs the loop's logic held in a defined state while VDDA ramps, or a faster VDDA edge, and
+is listed in signoff/pending.
+
+Conversion read past the end of the trace
+-----------------------------------------
+
+The typical discharge run of the cured mutex gave no value: "truncated, the trace ends at
+2.6000 us before win is read at 2.6001 us". The bench keeps RUN high, so the loop ticks on after
+its loss, and its last tick fell 0.07 ns before the end of the transient. tavcodes read WIN after
+every tick of the conversion, past the loss. It now reads WIN up to the first loss only. The case
+discharge_ticks_on in tests/cases checks this, and the run then read k_fit 0.0079246 and
+lsb_3v3 26.15 mV.
+
+Misses at the crossing corners
+------------------------------
+
+``make crossings`` (doc/crossings.rst) found V_end at 1.641 V at ss, -40 C and VDD12 = 1.32 V,
+above the 1.6 V limit. The higher rail speeds up the reference chain, while the sensed chain runs
+from VS. The seven-stage reference chain designed for this crossing is not in the tree, because
+its longer conversions raise the energy, which is 98.0 pJ of the 100 pJ allowed. The start-up
+run at ff, -40 C and 1.32 V stopped with "timestep too small" at 8.94 us, and its device is not
+found. Both are listed in signoff/pending.
+

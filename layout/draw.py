@@ -552,11 +552,10 @@ class Plan:
     """Rows of device groups; groups keep their order, devices inside a free group move."""
 
     def __init__(self, name, lower_groups, upper_groups, mims=(), free=True, turn=False, weights=None,
-                 tap_every=12.0, links=(), by_name=None, bottom_groups=(), mims_above=False, seed=1):
+                 tap_every=12.0, by_name=None, bottom_groups=(), mims_above=False, seed=1):
         self.name = name
         self.mims_above = mims_above
         self.bottom_groups = list(bottom_groups)
-        self.links = links
         self.tap_every = tap_every
         self.weights = weights or {}
         self.turn = turn
@@ -566,7 +565,6 @@ class Plan:
         self.lower_groups = lower_groups
         self.upper_groups = upper_groups
         self.mims = [self.by_name[n] for n in mims]
-        self.follow()
         listed = {n for group in self.lower_groups + self.upper_groups + self.bottom_groups for n in group if n != TAP}
         listed |= set(mims)
         missing = set(self.by_name) - listed
@@ -671,9 +669,8 @@ class Plan:
     def improve(self, seed, steps=6000):
         """Shorten the channel wires by swapping devices inside their groups (annealing)."""
         generator = random.Random(seed)
-        linked = {id(target) for source, target, mapping in self.links}
         every = self.lower_groups + self.upper_groups + self.bottom_groups
-        groups = [g for g in every if len(g) > 1 and id(g) not in linked]
+        groups = [g for g in every if len(g) > 1]
         names = [n for g in every for n in g if n != TAP]
         if not groups and not self.turn:
             return
@@ -688,7 +685,6 @@ class Plan:
                 group = generator.choice(groups)
                 i, j = generator.sample(range(len(group)), 2)
                 group[i], group[j] = group[j], group[i]
-            self.follow()
             trial = self.cost()
             if trial <= cost or generator.random() < math.exp((cost - trial) / temperature):
                 cost = trial
@@ -696,14 +692,8 @@ class Plan:
                 self.mirrored ^= {name}
             else:
                 group[i], group[j] = group[j], group[i]
-            self.follow()
             temperature = max(0.02, temperature * 0.999)
         print(f"draw: {self.name} channel wire {cost:.0f} um after placement")
-
-    def follow(self):
-        """Keep each linked group the mirror image of its source."""
-        for source, target, mapping in self.links:
-            target[:] = [mapping[n] for n in reversed(source)]
 
     def draw(self):
         layout = Layout(self.name)
@@ -1503,8 +1493,8 @@ class Mutex:
         self.outer = {"g1", "ck", "ckb"}
         self.branches = {"sreq": {"XM30"}}
 
-        # the input stage outputs join their gates on Metal1 inside each row, with poly across the channel
-        self.bars = set()
+        # rb and sb reach their gates through the channel, because each request stack takes its late
+        # input on the device at the output, beyond the request's own contact
 
         # reference side from the arbiter outward, as (lower strips, upper strips, thick, fixed shift if any)
         self.reference = [
@@ -1526,7 +1516,8 @@ class Mutex:
         # the CONV inverter left of the sense side
         self.conv = ([["convb", "XM6", "VSS"]], [["convb", "XM5", "VDDA"]])
 
-        # done gate, keeper and done inverters, then the capture latch, right of the reference side
+        # done gate, keeper and done inverters, the capture latch and the master's power-up load, right of
+        # the reference side
         self.shared = [
             ([["n5", "XM29", "VSS", "XM28", "n5", "XM27", "doneb", "XM35", "VSS", "XM33", "donei"]],
              [["VDDA", "XM30", "n6", "XM31", "doneb", "XM34", "VDDA", "XM32", "donei"]]),
@@ -1826,13 +1817,9 @@ class Mutex:
                         total += 0.5 * (self.weight(net) + self.weight(other)) * max(0.0, overlap)
                 return total
 
-            # no net may touch the Metal1 bars along the gate pads
+            # no net may touch the gate pads of the poly bridges, which stay whether or not the channel
+            # reaches them
             fixed = []
-            for net, row, xa, xb in self.bar_list:
-                y0, y1 = (0.0, 0.70) if row == "lower" else (height - 0.70, height)
-                fixed.append((net, ((xa + xb) / 2, (xb - xa) / 2 + 0.13, y0, y1)))
-
-            # nor the gate pads of the poly bridges, which stay whether or not the channel reaches them
             for net, xa, xb in self.bridge_list:
                 fixed.append((net, (xa, 0.13, 0.30, 0.70)))
                 fixed.append((net, (xb, 0.13, height - 0.70, height - 0.30)))
@@ -1934,16 +1921,6 @@ class Mutex:
             points["VSS"].append((min(contacts, key=lambda c: min(abs(c - g) for g in gates)), "supply", "lower"))
         points = {net: p for net, p in points.items() if len(p) > 1}
 
-        # bars of Metal1 along the gate pads, in place of a channel track
-        self.bar_list = []
-        for net in sorted(self.bars):
-            bridge = next(((xa, xb) for n, xa, xb in bridges if n == net), None)
-            own = points.pop(net, [])
-            lows = sorted(p[0] for p in own if p[2] == "lower")
-            ups = sorted([p[0] for p in own if p[2] == "upper"] + ([bridge[1]] if bridge else []))
-            if bridge is None or len(lows) != 2 or len(ups) != 2:
-                sys.exit(f"draw: {net} of tav_mutex cannot be joined along its rows")
-            self.bar_list += [(net, "lower", lows[0], lows[1]), (net, "upper", ups[0], ups[1])]
         self.bridge_list = bridges
         pairs = self.constraints(lower, upper)
         risers = {side: [p[0] for (net, where), own in outside.items() if where == side for p in own]
@@ -2022,15 +1999,6 @@ class Mutex:
             if net not in single:
                 low, high = groups[0][0][0], groups[-1][0][0]
                 canvas.box(self.layer(y), low - 0.15, y - 0.12, max(high + 0.15, low + 0.6), y + 0.12)
-
-        # bars along the gate pads, each drain stub rising to its bar
-        for net, row, xa, xb in self.bar_list:
-            fy = lower_y if row == "lower" else upper_y
-            canvas.box(METAL1, xa - 0.105, fy(0.30), xb + 0.105, fy(0.70))
-            for t in terminals:
-                ends = min(abs(t.x - xa), abs(t.x - xb))
-                if t.net == net and t.row == row and t.kind == "diffusion" and ends < 4e-3:
-                    canvas.box(METAL1, t.x - 0.105, t.y, t.x + 0.105, fy(0.70))
 
         # outer nets: Metal2 risers from the terminals to Metal3 tracks over the rows
         levels = {"top": [snap(height + 0.55 + k * 0.6) for k in range(3)],

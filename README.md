@@ -2,10 +2,10 @@
 
 tavsense is a storage-voltage monitor IP for an energy-harvesting power-management chip on IHP
 SG13G2. A 6.2 pF capacitor Cs (MIM beside thick-oxide gate) is sampled from the storage node (1.6
-to 3.3 V) and then powers an sg13_hv inverter chain. Each step, one edge enters that chain and an sg13_lv reference chain on the
-1.2 V rail, a MUTEX decides which arrives first, and the sensed chain's switching drains a fixed
-fraction k of Cs's charge. The number of steps that the sensed chain wins is the raw code, which
-is logarithmic in the input:
+to 3.3 V) and then powers an sg13_hv inverter chain. Each step, one edge enters that chain and an
+sg13_lv reference chain on the 1.2 V rail, a MUTEX decides which arrives first, and the sensed
+chain's switching drains a fixed fraction k of Cs's charge. The number of steps that the sensed
+chain wins is the raw code, which is logarithmic in the input:
 
     n = ceil( ln(V_in / V_end) / -ln(1 - k) )
 
