@@ -5,9 +5,9 @@
 * schedule
 * Every interval is counted in loop steps at the longest step period of any corner,
 * so one deck serves all corners. A reading needs 3 ticks to synchronise the request,
-* 36 to select, sample and hold, and its raw code plus one to convert. Each tick budget below
+* 20 to select, sample and hold, and its raw code plus one to convert. Each tick budget below
 * covers the largest raw code that the corners allow at that input, and the
-* calibration budget covers 52 wake, select, sample and hold ticks and its raw code.
+* calibration budget covers 36 wake, select, sample and hold ticks and its raw code.
 .param step=20n
 .param move=50n settle=100n
 .param read1={20n + 170*step}

@@ -28,7 +28,7 @@ module tav_ctrl #(
     // Last tick of each timed phase
     localparam logic [7:0] WAKE_LAST = 8'd15;
     localparam logic [7:0] SELECT_LAST = 8'd1;
-    localparam logic [7:0] SAMPLE_LAST = 8'd31;
+    localparam logic [7:0] SAMPLE_LAST = 8'd15;
     localparam logic [7:0] HOLD_LAST = 8'd1;
 
     // Accepted calibration codes

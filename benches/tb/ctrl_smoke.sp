@@ -25,11 +25,11 @@ VSTART start_src 0 PWL(0 0 600n 0 600.2n {vdd} 610n {vdd} 610.2n 0
 RSTART start_src start 1k
 
 * answer the convert steps
-* WIN falls half a tick after the last win: 100 for calibration (ticks 53 to 152),
-* 37 for the first reading (ticks 191 to 227) and 150 for the second (ticks 356 to 505).
-VWIN win_src 0 PWL(0 0 240n 0 240.2n {vdd} 780n {vdd} 780.2n 0
-+ 900n 0 900.2n {vdd} 1155n {vdd} 1155.2n 0
-+ 1620n 0 1620.2n {vdd} 2545n {vdd} 2545.2n 0)
+* WIN falls half a tick after the last win: 100 for calibration (ticks 37 to 136),
+* 37 for the first reading (ticks 159 to 195) and 150 for the second (ticks 340 to 489).
+VWIN win_src 0 PWL(0 0 160n 0 160.2n {vdd} 700n {vdd} 700.2n 0
++ 740n 0 740.2n {vdd} 995n {vdd} 995.2n 0
++ 1620n 0 1620.2n {vdd} 2465n {vdd} 2465.2n 0)
 RWIN win_src win 1k
 
 * hold RECAL low
@@ -89,9 +89,9 @@ let select_idle = -999
 let calerr = -999
 
 * read the sequence
-meas tran cal_sample find calv at=200n
-meas tran store_sample find storev at=850n
-meas tran conv_on find convv at=1050n
+meas tran cal_sample find calv at=150n
+meas tran store_sample find storev at=765n
+meas tran conv_on find convv at=890n
 meas tran raw_code find rawv at=1500n
 meas tran code find codev at=1500n
 meas tran valid find validv at=1500n
@@ -102,12 +102,12 @@ meas tran valid_after_start find validv at=1620n
 meas tran raw_code_2 find rawv at=2750n
 meas tran code_2 find codev at=2750n
 meas tran valid_2 find validv at=2750n
-meas tran select_sample find selectv at=200n
+meas tran select_sample find selectv at=150n
 meas tran select_idle find selectv at=1500n
 meas tran calerr find calerrv at=2750n
 
 * time CONV against the TICK that starts calibration convert
-meas tran conv_delay trig v(tick) val=0.6 rise=56 targ v(conv) val=0.6 rise=1
+meas tran conv_delay trig v(tick) val=0.6 rise=40 targ v(conv) val=0.6 rise=1
 let conv_delay_ns = conv_delay * 1e9
 
 * print the figures
