@@ -1487,7 +1487,7 @@ class Mutex:
     def __init__(self):
         self.ports, devices = read_cell("tav_mutex")
         self.by_name = {d.name: d for d in devices}
-        self.bare = {"n1", "n2", "n3", "n4", "n6", "k1", "k2", "k3", "k4"}
+        self.bare = {"n1", "n2", "n3", "n4", "n6", "n9", "k1", "k2", "k3", "k4"}
 
         # long nets off the done path run on Metal3 over the rows; sreq reaches the done gate that way too
         self.outer = {"g1", "ck", "ckb"}
@@ -1516,18 +1516,16 @@ class Mutex:
         # the CONV inverter left of the sense side
         self.conv = ([["convb", "XM6", "VSS"]], [["convb", "XM5", "VDDA"]])
 
-        # done gate, keeper and done inverters, the capture latch and the master's power-up load, right of
-        # the reference side
+        # done gate with its keeper and the DONE driver, the clock gate, the capture latch and the slave's
+        # reset, right of the reference side
         self.shared = [
-            ([["n5", "XM29", "VSS", "XM28", "n5", "XM27", "doneb", "XM35", "VSS", "XM33", "donei"]],
-             [["VDDA", "XM30", "n6", "XM31", "doneb", "XM34", "VDDA", "XM32", "donei"]]),
-            ([["donei2", "XM39", "VSS", "XM37", "DONE"]], [["donei2", "XM38", "VDDA", "XM36", "DONE"]]),
-            ([["ck", "XM41", "VSS", "XM43", "ckb"]], [["ck", "XM40", "VDDA", "XM42", "ckb"]]),
+            ([["n5", "XM29", "VSS", "XM28", "n5", "XM27", "doneb", "XM35", "VSS", "XM33", "DONE"]],
+             [["VDDA", "XM30", "n6", "XM31", "doneb", "XM34", "VDDA", "XM32", "DONE"]]),
+            ([["ck", "XM41", "VSS", "XM39", "n9", "XM38", "ckb"]], [["ck", "XM40", "VDDA", "XM37", "ckb", "XM36", "VDDA"]]),
             ([["g1", "XM44", "mst", "XM57", "k2", "XM49", "VSS", "XM47", "mstb", "XM50", "slv", "XM59", "k4",
                "XM55", "VSS", "XM53", "WIN"]],
              [["g1", "XM45", "mst", "XM56", "k1", "XM48", "VDDA", "XM46", "mstb", "XM51", "slv", "XM58", "k3",
-               "XM54", "VDDA", "XM52", "WIN"]]),
-            ([["VSS", "XM60", "VSS"]], []),
+               "XM54", "VDDA", "XM52", "WIN"], ["slv", "XM60", "VDDA"]]),
         ]
         listed = set()
         for lower, upper, *rest in self.reference + self.arbiter + [self.conv] + self.shared:
@@ -1539,8 +1537,8 @@ class Mutex:
             sys.exit(f"draw: tav_mutex leaves out {sorted(missing)}")
 
         # the done path weighs most in the track choice
-        self.weights = {"rb": 8.0, "rreq": 5.0, "g2": 5.0, "o2": 3.0, "doneb": 3.0, "donei": 2.5, "donei2": 2.5,
-                        "DONE": 1.5, "o1": 1.5, "n5": 1.5, "sb": 1.5, "sreq": 1.5, "g1": 1.0}
+        self.weights = {"rb": 8.0, "rreq": 5.0, "g2": 5.0, "o2": 3.0, "doneb": 3.0, "DONE": 2.5, "o1": 1.5,
+                        "n5": 1.5, "sb": 1.5, "sreq": 1.5, "g1": 1.0}
 
     def strip(self, sequence):
         return Strip(sequence, self.by_name, self.bare)
@@ -2001,8 +1999,10 @@ class Mutex:
                 canvas.box(self.layer(y), low - 0.15, y - 0.12, max(high + 0.15, low + 0.6), y + 0.12)
 
         # outer nets: Metal2 risers from the terminals to Metal3 tracks over the rows
-        levels = {"top": [snap(height + 0.55 + k * 0.6) for k in range(3)],
-                  "bottom": [snap(-0.45 - k * 0.6) for k in range(3)]}
+        # The tracks lie 1 um apart, because ck and ckb switch in opposite directions and coupled
+        # by 2.5 fF at the least pitch.
+        levels = {"top": [snap(height + 0.55 + k * 1.0) for k in range(3)],
+                  "bottom": [snap(-0.45 - k * 1.0) for k in range(3)]}
         taken = {}
         for (net, side), own in sorted(outside.items(), key=lambda item: min(p[0] for p in item[1])):
             low, high = min(p[0] for p in own), max(p[0] for p in own)
@@ -2018,7 +2018,10 @@ class Mutex:
                     via_y = lower_y(0.5) if row == "lower" else upper_y(0.5)
                 else:
                     via_y = t.y - 0.145 if row == "lower" else t.y + 0.145
-                    canvas.box(METAL1, t.x - 0.105, via_y - 0.145, t.x + 0.105, via_y + 0.145)
+
+                    # the pad runs on into the row, so that a single-contact diffusion meets the Metal1 area
+                    reach = (-0.15, 0.0) if row == "lower" else (0.0, 0.15)
+                    canvas.box(METAL1, t.x - 0.105, via_y - 0.145 + reach[0], t.x + 0.105, via_y + 0.145 + reach[1])
                 canvas.square(VIA1, t.x, via_y, VIA)
                 bottom, top = min(via_y, y) - 0.145, max(via_y, y) + 0.145
 
