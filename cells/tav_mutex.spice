@@ -24,12 +24,12 @@ XM14 rreq VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * cross-coupled NAND arbiter
 XM15 o1 sreq VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM16 o1 o2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XM17 o1 sreq n3 VSS sg13_lv_nmos w=1u l=0.13u  $ matches XM21
-XM18 n3 o2 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ matches XM22
+XM17 o1 sreq n3 VSS sg13_lv_nmos w=1.5u l=0.13u  $ matches XM21
+XM18 n3 o2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ matches XM22
 XM19 o2 rreq VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM20 o2 o1 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-XM21 o2 rreq n4 VSS sg13_lv_nmos w=1u l=0.13u  $ at 0.8 um the slow race stopped with Newton diverging on the floating n4
-XM22 n4 o1 VSS VSS sg13_lv_nmos w=1u l=0.13u  $ in series with XM21, as wide
+XM21 o2 rreq n4 VSS sg13_lv_nmos w=1.5u l=0.13u  $ at 0.8 and 1 um the slow and hot races stopped with Newton diverging on the floating n4
+XM22 n4 o1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u  $ in series with XM21, as wide
 
 * metastability filter
 XM23 g1 o1 o2 VDDA sg13_lv_pmos w=0.6u l=0.13u  $ passes only once the outputs have split by a threshold, matches XM25

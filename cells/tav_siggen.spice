@@ -45,7 +45,7 @@ XM37 t1a doneb VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XM38 t1b doneb t1a VDDA sg13_lv_pmos w=0.15u l=1.5u
 XM39 t1 doneb t1b VDDA sg13_lv_pmos w=0.15u l=1.5u
 XM40 t1 doneb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XM41 t2 t1 VDDA VDDA sg13_lv_pmos w=0.15u l=1u
+XM41 t2 t1 VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
 XM42 t2 t1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XM43 TICK t2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM44 TICK t2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
