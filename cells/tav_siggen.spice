@@ -41,7 +41,7 @@ XM36 CLK clkrb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * delay done into tick
 * Each stage rises through long PMOS and falls through a short NMOS, so a slow edge
 * only ever meets a pull-up that passes a few microamperes.
-XM37 t1a doneb VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u
+XM37 t1a doneb VDDA VDDA sg13_lv_pmos w=0.15u l=1.5u  $ three in series give about 3 ns at tt and keep WIN 1.9 ns ahead of TICK at ff and -40 C
 XM38 t1b doneb t1a VDDA sg13_lv_pmos w=0.15u l=1.5u
 XM39 t1 doneb t1b VDDA sg13_lv_pmos w=0.15u l=1.5u
 XM40 t1 doneb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
