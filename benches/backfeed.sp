@@ -29,7 +29,11 @@ XSAMP vstore vcal vs gsp gsn gcp gcn vmax 0 tav_sampler
 
 .control
 save i(VST) i(VCL) v(vmax) v(vs)
-tran 2n 12u
+* run 100 us past the drop of VDD12 with steps of at most 10 ns
+* Without VDD12 the shifters hold and tie each switch gate to its own source, so Cs, sampled at
+* 2.3 V, drains into the 1.6 V storage node for tens of microseconds (127 nA at tt 1 us after the
+* drop). That charge is no current between the sources, so the unpowered windows wait for it.
+tran 2n 110u 0 10n
 
 * average current into each source's pin, late in each sample and settled after it
 * Each window starts at 1 A, so a measure that fails counts as back-feed.
@@ -46,8 +50,8 @@ meas tran st_cal_off_23 avg i(VST) from=7.5u to=7.95u
 meas tran cl_st_on_23 avg i(VCL) from=8.25u to=8.31u
 meas tran cl_st_off_23 avg i(VCL) from=9.5u to=9.95u
 meas tran st_st_off_23 avg i(VST) from=9.5u to=9.95u
-meas tran st_unpowered avg i(VST) from=11.5u to=12.0u
-meas tran cl_unpowered avg i(VCL) from=11.5u to=12.0u
+meas tran st_unpowered avg i(VST) from=100u to=110u
+meas tran cl_unpowered avg i(VCL) from=100u to=110u
 
 * largest current flowing back into either pin, none counts as zero
 let windows = vector(12)
@@ -67,8 +71,8 @@ let i_back_na = 1e9*max(maximum(windows), 0)
 print i_back_na
 
 * switch state in the unpowered part
-meas tran vs_unpowered find v(vs) at=12u
-meas tran vmax_unpowered find v(vmax) at=12u
+meas tran vs_unpowered find v(vs) at=110u
+meas tran vmax_unpowered find v(vmax) at=110u
 .endc
 
 .end

@@ -1,21 +1,26 @@
 * front end through supply ramps and repeated readings
 
-.param store_end=3.3 store_start=1u cal_start=12u ramp=10u ramp_on=1
+.param store_end=3.3 store_start=1u cal_start=12u ramp=10u ramp_on=1 cal_on=1 logic_on=1 drop=44u
+.param sampling=0
 
 * supplies, each ramped from zero; the logic rail comes last and goes first
 VST store_src 0 pwl(0 0 {store_start} 0 {store_start + ramp} {ramp_on*store_end})
 RST store_src vstore 1k
-VCL cal_src 0 pwl(0 0 {cal_start} 0 {cal_start + ramp} {ramp_on*vcal})
+VCL cal_src 0 pwl(0 0 {cal_start} 0 {cal_start + ramp} {ramp_on*cal_on*vcal})
 RCL cal_src vcal 1k
 * VDD12 ramps in 100 ns, because a 2 us ramp stopped the run with a time step too small where the
 * hold-off latches clear.
-VDD12 vdd12 0 pwl(0 0 36u 0 36.1u {ramp_on*vdd} 44u {ramp_on*vdd} 44.1u 0)
+VDD12 vdd12 0 pwl(0 0 36u 0 36.1u {ramp_on*logic_on*vdd} {drop} {ramp_on*logic_on*vdd} {drop + 0.1u} 0)
 
-* sample controls and SELECT held low through kit buffers, as the logic in reset drives them
+* sample controls and SELECT through kit buffers, low as the logic in reset drives them
+* In the sampling case SELECT rises at 37 us and SAMP_STORE 20 ns later, and the logic keeps
+* driving both while VDD12 falls under it.
 VDRV drive 0 0
-RSS_DRV drive store_a 1k
+VSS_DRV store_drive 0 pwl(0 0 37.02u 0 37.0202u {sampling*vdd})
+VSL_DRV select_drive 0 pwl(0 0 37u 0 37.0002u {sampling*vdd})
+RSS_DRV store_drive store_a 1k
 RSC_DRV drive cal_a 1k
-RSEL_DRV drive select_a 1k
+RSEL_DRV select_drive select_a 1k
 XBS samp_store store_a vdd12 0 sg13g2_buf_1
 XBC samp_cal cal_a vdd12 0 sg13g2_buf_1
 XBSEL select select_a vdd12 0 sg13g2_buf_1
@@ -137,6 +142,107 @@ let parallel_overlap_ns = 1e9*overlap[length(overlap) - 1]
 * the last sample's level
 let vs_last = vecmax(v(droop_vs)*(time gt 46.2u)*(time lt 46.4u))
 print vmax_droop_mv vmax_sample_dip_mv parallel_overlap_ns vs_last
+
+* slow cold starts without VDD12: one source after the other, or the storage node alone
+* Nothing switches, so the step grows with the ramp. While the shifters hold, the comparison latch
+* of tav_maxsel floats and flips where the storage node passes VCAL. Steps of a thousandth of the
+* ramp stopped that flip with a time step too small, and on the 1 s ramp at fast every step tried
+* did, so the 1 s ramps keep the storage node above VCAL.
+alterparam ramp_on = 1
+alterparam logic_on = 0
+setplot const
+compose slow_ramps values 1e-3 1e-3 1 1
+compose slow_cal values 1 0 1 0
+compose slow_cal_starts values 0 0 1 0
+compose slow_store_starts values 1 0 0 0
+let slow = 0
+while slow < 4
+  let slow_ramp = slow_ramps[slow]
+  let slow_cal_on = slow_cal[slow]
+  let slow_cal_start = slow_ramp*slow_cal_starts[slow]
+  let slow_store_start = slow_ramp*slow_store_starts[slow]
+  alterparam ramp = $&slow_ramp
+  alterparam cal_on = $&slow_cal_on
+  alterparam cal_start = $&slow_cal_start
+  alterparam store_start = $&slow_store_start
+  alterparam store_end = 3.3
+  reset
+  save v(vstore) v(vcal) v(vmax) @n.xsamp.xm1.nsg13_hv_nmos[ids] @n.xsamp.xm2.nsg13_hv_pmos[ids] @n.xsamp.xm3.nsg13_hv_nmos[ids] @n.xsamp.xm4.nsg13_hv_pmos[ids]
+  let slow_stop = 2.5*slow_ramp
+  let slow_step = slow_ramp/5000
+  tran $&slow_step $&slow_stop 0 $&slow_step
+  if time[length(time) - 1] < 0.999*slow_stop
+    echo "error: the slow case $&slow stopped early"
+    quit 1
+  end
+
+  * the largest switch current anywhere on the ramp, and the rail at the end
+  let i_store = abs(@n.xsamp.xm1.nsg13_hv_nmos[ids]) + abs(@n.xsamp.xm2.nsg13_hv_pmos[ids])
+  let i_cal = abs(@n.xsamp.xm3.nsg13_hv_nmos[ids]) + abs(@n.xsamp.xm4.nsg13_hv_pmos[ids])
+  let i_store_na = 1e9*vecmax(i_store)
+  let i_cal_na = 1e9*vecmax(i_cal)
+  let i_case_na = max(i_store_na, i_cal_na)
+  if i_case_na > $worst_switch
+    set worst_switch = "$&i_case_na"
+  end
+  let last = length(time) - 1
+  let short = 1000*(max(v(vstore)[last], v(vcal)[last]) - v(vmax)[last])
+  echo "slow case $&slow: ramp $&slow_ramp s, VCAL from $&slow_cal_start s (on $&slow_cal_on), storage node from $&slow_store_start s: VMAX short $&short mV, store switch $&i_store_na nA, cal switch $&i_cal_na nA"
+  let slow = slow + 1
+end
+
+* VDD12 lost in the middle of a store sample, storage node at 2.0 V and VCAL at 2.5 V
+* VS then sits below VCAL, so any current through a switch after the drop comes from one source
+* into the other. With VS above a source, the hold lets Cs drain into that source instead.
+alterparam logic_on = 1
+alterparam ramp = 10u
+alterparam cal_on = 1
+alterparam store_start = 1u
+alterparam cal_start = 12u
+alterparam store_end = 2.0
+alterparam sampling = 1
+alterparam drop = 37.2u
+reset
+save v(vstore) v(vcal) v(vmax) v(vs) v(gsn) v(gsp) v(selh) v(selhb) @n.xsamp.xm1.nsg13_hv_nmos[ids] @n.xsamp.xm2.nsg13_hv_pmos[ids] @n.xsamp.xm3.nsg13_hv_nmos[ids] @n.xsamp.xm4.nsg13_hv_pmos[ids]
+tran 20n 50u
+if time[length(time) - 1] < 49.9u
+  echo "error: the sampling case stopped early"
+  quit 1
+end
+let vs_sampled = -1
+meas tran vs_sampled find v(vs) at=37.2u
+if vs_sampled < 1.9
+  echo "error: VS was not sampled before the drop"
+  quit 1
+end
+
+* both outputs of the store and select shifters low again after the drop
+let t_store_hold = -1
+let t_select_hold = -1
+meas tran t_store_hold when v(gsn)=0.2 fall=last
+meas tran t_select_hold when v(selh)=0.2 fall=last
+let last = length(time) - 1
+let held = (t_store_hold gt 37.2u)*(t_select_hold gt 37.2u)*(v(gsp)[last] lt 0.2)*(v(selhb)[last] lt 0.2)
+let t_rearm_ns = 1e9*(max(t_store_hold, t_select_hold) - 37.2u)
+
+* average each switch's current over 1 us windows from 50 ns after the hold
+let after = time gt (max(t_store_hold, t_select_hold) + 50n)
+let i_store = after*(abs(@n.xsamp.xm1.nsg13_hv_nmos[ids]) + abs(@n.xsamp.xm2.nsg13_hv_pmos[ids]))
+let i_cal = after*(abs(@n.xsamp.xm3.nsg13_hv_nmos[ids]) + abs(@n.xsamp.xm4.nsg13_hv_pmos[ids]))
+let q_store = integ(i_store)
+let q_cal = integ(i_cal)
+let last = length(q_store) - 1
+let i_store_na = 1e9*vecmax(q_store[50,last] - q_store[0,last - 50])/1u
+let i_cal_na = 1e9*vecmax(q_cal[50,last] - q_cal[0,last - 50])/1u
+let i_case_na = max(i_store_na, i_cal_na)
+if i_case_na > $worst_switch
+  set worst_switch = "$&i_case_na"
+end
+if held = 0
+  set worst_switch = 1e9
+  echo "sampling case: the shifters did not hold after the drop"
+end
+echo "sampling case: VS $&vs_sampled V at the drop, hold $&t_rearm_ns ns after it, store switch $&i_store_na nA, cal switch $&i_cal_na nA"
 
 * report the worst case
 let vmax_short_mv = $worst_short
