@@ -26,11 +26,11 @@ XSAMP vstore vcal vs gsp gsn gcp gcn vmax 0 tav_sampler
 .control
 save v(vstore) v(vcal) v(vmax) v(vs) v(gsn) v(gsp) v(gcn) v(gcp) @n.xsamp.xm1.nsg13_hv_nmos[ids] @n.xsamp.xm2.nsg13_hv_pmos[ids] @n.xsamp.xm3.nsg13_hv_nmos[ids] @n.xsamp.xm4.nsg13_hv_pmos[ids]
 
-* limit the step to 20 us
+* limit the step to 5 us
 * While the shifters hold, the comparison latch of tav_maxsel and its gating stacks float, and the
-* latch flips where the storage node passes VCAL. With 0.1 ms steps the nominal run stopped there
-* with a time step too small.
-tran 0.5m 250m 0 20u
+* latch flips after the storage node passes VCAL. With 0.1 ms steps the nominal run stopped there
+* with a time step too small, and with 20 us steps two of 30 mismatch samples at fast did.
+tran 0.5m 250m 0 5u
 if time[length(time) - 1] < 249.9m
   echo "error: the slow ramp stopped early"
   quit 1
