@@ -46,17 +46,27 @@ XSM17 SENSE s_a s_ps VS sg13_hv_pmos w=0.3u l=0.4u
 XSM18 SENSE s_a VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * reference chain on VDDA
+* The rising edge of r_n2 comes through a narrow thick-oxide PMOS into a MIM load, so the
+* reference delay follows the hv corner and the cold as the sensed chain does. No thin-oxide PMOS
+* may follow that slow node: one had its drain pushed above VDDA and stopped the slow race.
 * delay the edge
 XRM1 r_n1 CLK VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u  $ long channels set the delay at small area
 XRM2 r_n1 CLK VSS VSS sg13_lv_nmos w=0.15u l=1.5u
-XRM3 r_n2 r_n1 VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u
-XRM4 r_n2 r_n1 VSS VSS sg13_lv_nmos w=0.15u l=1.5u
-XRM5 r_n3 r_n2 VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u
-XRM6 r_n3 r_n2 VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+
+* thick-oxide stage into the MIM
+XRM3 r_n2 r_n1 VDDA VDDA sg13_hv_pmos w=0.15u l=0.45u  $ narrow, so a small MIM sets the delay
+XRM4 r_n2 r_n1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u  $ empties the MIM early in the low clock phase
+XRC1 r_n2 VSS cap_cmim w=2.5u l=2.5u  $ 9.8 fF, the smallest that holds V_end to 1.42 V with VDDA at 1.32 V (tt and ss, -40 C)
+XRM5 r_n3 r_n2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u  $ thick oxide on the slow node, wide to restore r_n3 in the low clock phase
+XRM6 r_n3 r_n2 VSS VSS sg13_lv_nmos w=0.15u l=0.45u
+
+* delay on thin oxide
 XRM7 r_n4 r_n3 VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u
 XRM8 r_n4 r_n3 VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 XRM9 r_n5 r_n4 VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u
 XRM10 r_n5 r_n4 VSS VSS sg13_lv_nmos w=0.15u l=1.5u
+
+* sharpen the edge for the arbiter
 XRM11 REF r_n5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XRM12 REF r_n5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends

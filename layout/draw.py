@@ -754,6 +754,7 @@ def lshift():
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 STEP = 0.08            # an active step keeps this far from the narrower gate
+THICK_MARGIN = 0.4     # ThickGateOx beyond a thick column, and from it to a thin one
 STACKED = 0.35         # gate to gate across an uncontacted diffusion
 CHANNEL_PITCH = 0.5
 RAIL = 0.6             # supply rail width
@@ -929,7 +930,8 @@ class Chains:
         self.ports, devices = read_cell("tav_chains")
         self.by_name = {d.name: d for d in devices}
         by_name = self.by_name
-        self.mim = next(d for d in devices if d.model == "cap_cmim")
+        self.mim = next(d for d in devices if d.model == "cap_cmim" and d.name.startswith("XS"))
+        self.loads = [d for d in devices if d.model == "cap_cmim" and d.name.startswith("XR")]
         nets = {}
         for d in devices:
             for net in d.nets[:3]:
@@ -955,15 +957,22 @@ class Chains:
         # inverters: the reference stages in the order of the edge, and the clock complement
         self.inverters = []
         for device in devices:
-            if device.name.startswith("XR") and not device.is_pmos:
+            if device.name.startswith("XR") and device.is_mos and not device.is_pmos:
                 pmos = next(d for d in devices if d.is_pmos and d.nets[0] == device.nets[0] and d.name.startswith("XR"))
+                if pmos.length != device.length:
+                    sys.exit(f"draw: {pmos.name} and {device.name} differ in length, so their columns do not align")
                 self.inverters.append((pmos.name, device.name))
         clock = ("XSM1", "XSM2")
         listed |= set(clock) | {n for pair in self.inverters for n in pair} | {self.mim.name}
+        listed |= {d.name for d in self.loads}
         missing = set(by_name) - listed
         if missing:
             sys.exit(f"draw: tav_chains leaves out {sorted(missing)}")
-        half = len(self.inverters) // 2
+
+        # split near the middle, where the edge that crosses below the block carries no MIM load
+        loaded = {d.nets[0] for d in self.loads}
+        splits = [k for k in range(1, len(self.inverters)) if by_name[self.inverters[k - 1][1]].nets[0] not in loaded]
+        half = min(splits, key=lambda k: abs(k - len(self.inverters) / 2))
         self.left = self.inverters[:half] + [clock]
         self.right = self.inverters[half:]
 
@@ -983,6 +992,23 @@ class Chains:
         upper = self.strip([pmos.nets[2], pmos.name, pmos.nets[0]])
         lower = self.strip([nmos.nets[2], nmos.name, nmos.nets[0]])
         return upper, lower
+
+    def oxide(self, pair):
+        """Which of the column's PMOS and NMOS are thick-oxide devices."""
+        return tuple(self.by_name[name].thick for name in pair)
+
+    def lay_inverters(self, columns, pairs, x):
+        """Append inverter columns from x, a wider gap where the oxide of either row changes; return the end."""
+        previous = None
+        for pair in pairs:
+            upper, lower = self.inverter_strips(pair)
+            oxide = self.oxide(pair)
+            if previous is not None and oxide != previous:
+                x += 2 * THICK_MARGIN - 0.4
+            columns.append(("inverter", pair, x))
+            x += max(upper.length, lower.length) + 0.4
+            previous = oxide
+        return x
 
     def block_options(self):
         """Every order and mirroring of the sensed strips, with the PMOS row shifted against the NMOS row."""
@@ -1112,10 +1138,7 @@ class Chains:
         columns.append(("tap", None, x))
         x += 0.15 + 0.5
         left_dummy = [f"{n}_dummy_left" for n in self.inverters[0]]
-        for pair in [left_dummy] + self.left:
-            upper, lower = self.inverter_strips(pair)
-            columns.append(("inverter", pair, x))
-            x += max(upper.length, lower.length) + 0.4
+        x = self.lay_inverters(columns, [left_dummy] + self.left, x)
         left_end = x - 0.4
 
         # the VS well keeps the PWell width from the VDDA well
@@ -1130,10 +1153,7 @@ class Chains:
         x += 0.15 + 0.62 + 1.8 + 0.62
         right_dummy = [f"{n}_dummy_right" for n in self.inverters[-1]]
         right_start = x
-        for pair in self.right + [right_dummy]:
-            upper, lower = self.inverter_strips(pair)
-            columns.append(("inverter", pair, x))
-            x += max(upper.length, lower.length) + 0.4
+        x = self.lay_inverters(columns, self.right + [right_dummy], x)
         right_end = x - 0.4
         x = right_end + 0.5 + 0.15
         columns.append(("tap", None, x))
@@ -1202,9 +1222,13 @@ class Chains:
         well_bottom = upper_y(0.62)
         block_left = block_tap_left - 0.15
         block_right = block_tap_right + 0.15
-        for xa, xb in ((0.0 - 0.62 + 0.15, left_end + 0.62), (block_left - 0.62, block_right + 0.62),
-                       (right_start - 0.62, cell_right + 0.62 - 0.15)):
-            canvas.box(NWELL, xa, well_bottom, xb, well_top)
+        canvas.box(NWELL, block_left - 0.62, well_bottom, block_right + 0.62, well_top)
+
+        # the contact of a narrow thick-oxide PMOS reaches past its row, and thick oxide needs 0.62 of well
+        # around it
+        reference_bottom = upper_y(0.75)
+        for xa, xb in ((0.0 - 0.62 + 0.15, left_end + 0.62), (right_start - 0.62, cell_right + 0.62 - 0.15)):
+            canvas.box(NWELL, xa, reference_bottom, xb, well_top)
         psd_low = upper_y(0.45)
         psd_high = upper_y(-upper_depth - 0.45)
         canvas.box(PSD, columns[0][2] + 0.45, psd_low, left_end + 0.25, psd_high)
@@ -1212,6 +1236,25 @@ class Chains:
         canvas.box(PSD, right_start - 0.25, psd_low, columns[-1][2] - 0.45, psd_high)
         canvas.box(THICKGATEOX, block_left - 0.5, lower_y(-lower_depth - 0.6), block_right + 0.5,
                    upper_y(-max(upper_depth, 0.7) - 0.5))
+
+        # thick oxide over the reference devices that have it, one box for each run of columns in a row,
+        # and across the channel of a column that is thick in both rows
+        reference = [(self.oxide(pair), cx, cx + max(s.length for s in self.inverter_strips(pair)))
+                     for kind, pair, cx in columns if kind == "inverter"]
+        reach_y = 0.63 + 0.34
+        rows = ((0, upper_y(reach_y), upper_y(-upper_depth - 0.5)), (1, lower_y(-lower_depth - 0.6), lower_y(reach_y)))
+        for row, y0, y1 in rows:
+            run = []
+            for oxide, xa, xb in reference + [((False, False), math.inf, math.inf)]:
+                if oxide[row] and (not run or xa - run[-1][1] < 1.0):
+                    run.append((xa, xb))
+                    continue
+                if run:
+                    canvas.box(THICKGATEOX, run[0][0] - THICK_MARGIN, y0, run[-1][1] + THICK_MARGIN, y1)
+                run = [(xa, xb)] if oxide[row] else []
+        for oxide, xa, xb in reference:
+            if all(oxide):
+                canvas.box(THICKGATEOX, xa - THICK_MARGIN, lower_y(reach_y), xb + THICK_MARGIN, upper_y(reach_y))
 
         # inverters: input and output lines straight across the channel, each output to the next input
         inputs = {}
@@ -1280,6 +1323,26 @@ class Chains:
         ground = lower_y(lower_rail)
         canvas.box(METAL4, bottom.x - 0.13, ground - 0.15, bottom.x + 0.13, bottom.y + 0.15)
         via_stack(canvas, bottom.x, ground, 1, 4)
+
+        # MIM loads of the thick-oxide stages over their own columns, each on a via stack from its output line
+        for load in self.loads:
+            line = min(outputs[load.nets[0]], key=lambda t: t.y)
+            stack_x = line.x
+            stack_y = snap(middle + 0.55)
+            canvas.box(METAL1, stack_x - 0.15, stack_y - 0.13, stack_x + 0.15, stack_y + 0.13)
+            via_stack(canvas, stack_x, stack_y, 1, 4)
+            canvas.box(METAL4, stack_x - 0.3, stack_y - 0.13, stack_x + 0.3, stack_y + 0.13)
+            mim_x = stack_x - load.width - 1.6
+            mim_y = stack_y - load.length / 2 + 1.3
+            top, bottom = draw_mim(canvas, mim_x, mim_y, load.width, load.length)
+
+            # a plate with one row of vias is narrower than TopMetal1 allows, so the strap to the island
+            # is carried back over the vias
+            middle_y = mim_y + load.length / 2
+            canvas.box(TOPMETAL1, mim_x + snap((load.width - 1.14) / 2) - 0.06, middle_y - 0.82, mim_x + load.width,
+                       middle_y + 0.82)
+            canvas.box(METAL4, bottom.x - 0.13, ground - 0.15, bottom.x + 0.13, bottom.y + 0.15)
+            via_stack(canvas, bottom.x, ground, 1, 4)
 
         # ports
         labels = {"VSS": (METAL1, lower_y(lower_rail), 0.5), "VS": (METAL1, rail_y, block_tap_left),
