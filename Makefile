@@ -57,6 +57,11 @@ sim: all
 crossings:
 	sh scripts/crossings.sh
 
+# Race the chains with the lv and hv devices at opposite corners, outside CI
+.PHONY: skew
+skew:
+	sh scripts/skew.sh
+
 # Draw the core's cells into build/gds
 .PHONY: layout
 layout:

@@ -16,7 +16,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
-tran 0.5n 1.6u
+* run for 80 steps of the slow corner and limit the step to 0.2 ns
+* With free steps the slow race stopped with a time step too small in the middle of the
+* conversion, and the typical one after its loss, where VS is near 1.2 V.
+tran 0.5n 2.4u 0 0.2n
 let vs = v(xdut.vs)
 wrdata race.dat v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) vs
 .endc

@@ -8,7 +8,7 @@
 * 20 to select, sample and hold, and its raw code plus one to convert. Each tick budget below
 * covers the largest raw code that the corners allow at that input, and the
 * calibration budget covers 36 wake, select, sample and hold ticks and its raw code.
-.param step=20n
+.param step=25n
 .param move=50n settle=100n
 .param read1={20n + 170*step}
 .param read2={read1 + 190*step + move + settle}

@@ -56,7 +56,7 @@ XRM2 r_n1 CLK VSS VSS sg13_lv_nmos w=0.15u l=1.5u
 * thick-oxide stage into the MIM
 XRM3 r_n2 r_n1 VDDA VDDA sg13_hv_pmos w=0.15u l=0.45u  $ narrow, so a small MIM sets the delay
 XRM4 r_n2 r_n1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u  $ empties the MIM early in the low clock phase
-XRC1 r_n2 VSS cap_cmim w=2.5u l=2.5u  $ 9.8 fF, the smallest that holds V_end to 1.42 V with VDDA at 1.32 V (tt and ss, -40 C)
+XRC1 r_n2 VSS cap_cmim w=2.5u l=2.5u  $ 9.8 fF, for V_end of 1.39 V at ss, -40 C and VDDA 1.32 V, below the 1.45 V budget
 XRM5 r_n3 r_n2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u  $ thick oxide on the slow node, wide to restore r_n3 in the low clock phase
 XRM6 r_n3 r_n2 VSS VSS sg13_lv_nmos w=0.15u l=0.45u
 
