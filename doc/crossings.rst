@@ -49,26 +49,53 @@ during the ramps is 9.0 nA, the least margin of the table.
 Race
 ----
 
-These figures come from ``BENCHES="race" make crossings`` on commit 01b11c4 with the
-layouts of that tree (tav_mutex with its exchanged request and done inputs and XM60), whose
-cells are those of this tree. Every run finished.
+These figures come from ``BENCHES="race" make crossings`` on commit b58139a, whose reference
+chain holds one thick-oxide stage into a 2.5 um MIM (tav_chains, tav_mutex and tav_lshift
+extracted from the layouts of that commit), with the race deck of commit 8e168fd (2.4 us, 0.2 ns
+maximum step). Every run finished. The raw code of a 1.6 V input is computed from V_end as
+ceil(ln(1.6 / V_end) / -ln(1 - k)) with k = 0.00793.
 
-==================  ========  ==============  =====================
-crossing            V_end     raw code 1.8 V  WIN setup to TICK
-==================  ========  ==============  =====================
-ss_cold_high        1.6413 V  12              0.29 ns
-ff_hot_low          1.2049 V  50              0.54 ns
-ss_hot              1.4235 V  30              0.55 ns
-ff_cold             1.3965 V  32              0.30 ns
-ss_passives_bcs     1.4628 V  26              0.26 ns
-ff_passives_wcs     1.3481 V  37              0.46 ns
-limit               1.6 V
-==================  ========  ==============  =====================
+==================  ========  ==============  ==============  =================
+crossing            V_end     raw code 1.8 V  raw code 1.6 V  WIN setup to TICK
+==================  ========  ==============  ==============  =================
+ss_cold_high        1.3926 V  33              18              2.30 ns
+ff_hot_low          1.1561 V  55              41              3.46 ns
+ss_hot              1.1773 V  54              39              4.90 ns
+ff_cold             1.3725 V  34              20              1.89 ns
+ss_passives_bcs     1.1686 V  54              40              3.26 ns
+ff_passives_wcs     1.3246 V  39              24              2.69 ns
+limit               1.6 V                     at least 1      1.5 ns
+==================  ========  ==============  ==============  =================
 
-At ss, -40 C and VDD12 at 1.32 V, V_end is 1.641 V, above the 1.6 V of the v_end row, so a 1.6 V
-input gives a raw code of 0 there. The higher rail speeds up the reference chain, while the sensed
-chain on VS does not follow it. The plan budgets V_end at most 1.45 V at this crossing, which
-needs a longer reference delay. A reference chain of seven 1.5 um stages designed for it gave
-1.396 V at slow on the schematic of the race at 1.32 V, and is not in this tree. The miss is
-listed in signoff/pending. The least V_end, 1.205 V at ff, 85 C and 1.08 V, is above the 0.95 V
-that the plan asks for there.
+The highest V_end, 1.393 V at ss, -40 C and VDD12 = 1.32 V, is inside the 1.45 V that the
+design budgets there, and the lowest, 1.156 V at ff, 85 C and 1.08 V, is above the 0.95 V that the
+design keeps as its floor. The least WIN setup is 1.89 ns at ff_cold.
+
+Thin-oxide against thick-oxide devices
+--------------------------------------
+
+The kit models the thin-oxide (sg13_lv) and thick-oxide (sg13_hv) devices in separate libraries,
+and the sign-off corners and the crossings above move them together. The reference chain is
+mostly thin oxide on VDDA and the sensed chain is thick oxide on VS, so a fast thin oxide against
+a slow thick oxide raises V_end. You run these cases with ``make skew`` (scripts/skew.sh), which
+makes the typical race deck with ``signoff sim``, copies its run.sp, cells.spice and .spiceinit
+into build/skew/, sets the lines of cornerMOSlv.lib and cornerMOShv.lib to opposite corners, the
+temperature and VDD12, runs ngspice on each copy and reads it with ``tavcodes.py race``. The
+passives stay typical. The figures below come from that script on commit 8e168fd.
+
+=========  =========  ======  =====  ========  ==============  ==============  =================
+lv         hv         VDD12   temp   V_end     raw code 1.8 V  raw code 1.6 V  WIN setup to TICK
+=========  =========  ======  =====  ========  ==============  ==============  =================
+ff         ss         1.32 V  -40 C  1.4902 V  24              9               1.92 ns
+ff         ss         1.08 V  -40 C  1.2365 V  48              33              2.53 ns
+ff         ss         1.32 V  85 C   1.4747 V  25              11              2.71 ns
+ff         ss         1.08 V  85 C   1.2701 V  44              30              3.49 ns
+ss         ff         1.08 V  85 C   1.0636 V  66              52              4.77 ns
+ss         ff         1.32 V  85 C   1.2154 V  49              35              3.39 ns
+ss         ff         1.08 V  -40 C  1.1007 V  63              47              3.24 ns
+ss         ff         1.32 V  -40 C  1.2737 V  44              29              2.30 ns
+=========  =========  ======  =====  ========  ==============  ==============  =================
+
+The worst skew, a fast thin oxide against a slow thick oxide at -40 C and 1.32 V, gives V_end
+1.490 V, so a 1.6 V input still reads 9 steps. The opposite skew at 85 C and 1.08 V gives the
+lowest V_end, 1.064 V.
