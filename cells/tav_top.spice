@@ -11,8 +11,8 @@ XLSC SAMP_CAL gcn gcp VDD12 vmax VSS tav_lshift
 XSMP VSTORE VCAL vs gsp gsn gcp gcn vmax VSS tav_sampler
 
 * race loop
-XPG EN vdda VDD12 VSS tav_pgate
-XSG RUN CONV done clk clks TICK vdda VSS tav_siggen
+XPG EN RUN run_loop tick_loop TICK vdda VDD12 VSS tav_pgate
+XSG run_loop CONV done clk clks tick_loop vdda VSS tav_siggen
 XCH clks clk sense ref vs vdda VSS tav_chains
 XMX sense ref CONV WIN done vdda VSS tav_mutex
 .ends
