@@ -9,7 +9,11 @@ VSEL select_src 0 pwl 0 0 15n 0 15.2n {rail}
 VSS_ ss_src 0 pwl 0 0 40n 0 40.2n {rail} 420n {rail} 420.2n 0
 VSC sc_src 0 0
 VCONV conv_src 0 pwl 0 0 440n 0 440.2n {rail}
-VRUN run_src 0 pwl 0 0 460n 0 460.2n {rail}
+* run the loop alone first, so VDDA is up and a few reference-only ticks have passed, then
+* restart it just after CONV
+* If CONV rose while a step was under way, that step would end with a reference-only tick, which
+* reads as a loss. The controller raises CONV at a tick, which the deck cannot do.
+VRUN run_src 0 pwl 0 0 330n 0 330.2n {rail} 430n {rail} 430.2n 0 460n 0 460.2n {rail}
 
 .control
 set wr_singlescale
