@@ -27,8 +27,11 @@ VSC sc_src 0 pwl 0 0 80n 0 80.2n {rail} 180n {rail} 180.2n 0
 VSS_ ss_src 0 pwl 0 0 {cal_end+50n} 0 {cal_end+50.2n} {rail} {cal_end+200n} {rail} {cal_end+200.2n} 0
 VCONV conv_src 0 pwl 0 0 200n 0 200.2n {rail} {cal_end+20n} {rail} {cal_end+20.2n} 0 {cal_end+220n} 0
 + {cal_end+220.2n} {rail}
-VRUN run_src 0 pwl 0 0 {run_cal} 0 {run_cal+0.2n} {rail} {cal_end} {rail} {cal_end+0.2n} 0 {store_run} 0
-+ {store_run+0.2n} {rail}
+* The loop first runs alone from 90 ns, so VDDA is up and a few reference-only ticks have passed
+* before CONV. At each restart tav_pgate holds the loop until its delayed copy of RUN is up, so the
+* first tick comes about 40 ns after RUN at tt instead of 7 ns, which the windows' spare steps cover.
+VRUN run_src 0 pwl 0 0 90n 0 90.2n {rail} 190n {rail} 190.2n 0 {run_cal} 0 {run_cal+0.2n} {rail} {cal_end} {rail}
++ {cal_end+0.2n} 0 {store_run} 0 {store_run+0.2n} {rail}
 
 .control
 set wr_singlescale
