@@ -15,9 +15,9 @@ XM3 VDDA enb VDD12 VDD12 sg13_hv_pmos w=24u l=0.45u ng=6  $ thick oxide for low 
 
 * delay the rise of RUN past the VDDA ramp
 * While VDDA ramps, the reference edge and DONE come up high for a while and TICK pulses once
-* before the first clock, 9, 18 and 7 ns after RUN at tt, slow and fast. The loop therefore starts,
-* and TICK passes, only once a delayed copy of RUN is high. Thick-oxide stages make the delay
-* follow that glitch over the corners (26, 48 and 18 ns).
+* before the first clock, until 9, 18 and 7 ns after RUN at tt, slow and fast. The loop therefore
+* starts, and TICK passes, only once a delayed copy of RUN is high. Thick-oxide stages make the
+* delay follow that glitch over the corners (30, 63 and 18 ns from settled rails).
 XM6 rd1 RUN VDD12 VDD12 sg13_hv_pmos w=1u l=0.45u  $ strong, so rd1 follows VDD12 up at power-up and rd2 stays low
 XM7 rd1 RUN VSS VSS sg13_hv_nmos w=0.3u l=1u
 XC2 rd1 VSS cap_cmim w=6u l=6u
