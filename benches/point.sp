@@ -6,10 +6,10 @@
 VSTORE vstore_src 0 pwl 0 0 10n {3.0 + 0}
 
 * size the conversion windows
-* At typical the loop steps at 13.0 ns, up to 13.6 ns over the last steps before the loss, and
-* the codes are 71 at 2.5 V and 94 at 3.0 V. Each window holds the first tick (7 ns after RUN),
-* 20 percent more steps than its code at 13.05 ns and two steps to spare.
-.param run_cal=220n window_cal=1160n window_store=1510n
+* At typical the loop steps at about 13 ns and the codes are 85 at 2.5 V and 108 at 3.0 V.
+* Each window holds the first tick (40 ns after RUN), 20 percent more steps than its code at
+* 13.05 ns and two steps to spare.
+.param run_cal=220n window_cal=1400n window_store=1760n
 .param cal_end={run_cal + window_cal}
 .param store_run={cal_end + 240n}
 .param stop_time={store_run + window_store}
@@ -29,7 +29,7 @@ VCONV conv_src 0 pwl 0 0 200n 0 200.2n {rail} {cal_end+20n} {rail} {cal_end+20.2
 + {cal_end+220.2n} {rail}
 * The loop first runs alone from 90 ns, so VDDA is up and a few reference-only ticks have passed
 * before CONV. At each restart tav_pgate holds the loop until its delayed copy of RUN is up, so the
-* first tick comes about 40 ns after RUN at tt instead of 7 ns, which the windows' spare steps cover.
+* first tick comes about 40 ns after RUN at tt.
 VRUN run_src 0 pwl 0 0 90n 0 90.2n {rail} 190n {rail} 190.2n 0 {run_cal} 0 {run_cal+0.2n} {rail} {cal_end} {rail}
 + {cal_end+0.2n} 0 {store_run} 0 {store_run+0.2n} {rail}
 
