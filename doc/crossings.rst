@@ -23,28 +23,30 @@ ff_passives_wcs     ff       1.32 V  85 C   wcs                   passives again
 Level shifter, back-feed and start-up
 -------------------------------------
 
-These figures come from ``BENCHES="lshift backfeed startup" make crossings`` on commit e998477
-(Cs of MIM and thick-oxide gate, tav_chains, tav_mutex and tav_lshift extracted from the
-layouts of that commit). The cells and decks that these benches use have not changed since, so
-the figures hold for this tree. Every row held except at ff_cold, where the start-up run stopped.
+These figures come from ``BENCHES="lshift backfeed startup" make crossings`` on commit 4d4ec9b,
+whose tav_lshift holds the hold-off that the level of VDD12 arms (tav_lshift extracted from the
+layout of that commit). The start-up bench there includes the 1 ms and 1 s source ramps with
+VDD12 absent and the loss of VDD12 in a sample. These benches hold no cell that has changed
+since. Every row held except at ss_cold_high, where the start-up run stopped.
 
 ==================  ==========  =============  ===============  ================  ============
 crossing            lshift_1v6  backfeed (nA)  VMAX short (mV)  switch, max (nA)  VMAX sag (mV)
 ==================  ==========  =============  ===============  ================  ============
-ss_cold_high        1           1.40           60.4             0.016             33.8
-ff_hot_low          1           5.93           0.005            8.49              44.8
-ss_hot              1           4.58           0.003            2.71              42.0
-ff_cold             1           0.14           stopped          stopped           stopped
-ss_passives_bcs     1           0.46           49.9             0.036             39.5
-ff_passives_wcs     1           5.22           0.005            9.02              39.8
+ss_cold_high        1           1.38           stopped          stopped           stopped
+ff_hot_low          1           5.88           0.005            8.37              45.5
+ss_hot              1           4.39           0.003            2.67              43.0
+ff_cold             1           1.29           0.001            0.109             36.0
+ss_passives_bcs     1           1.24           90.0             0.017             40.0
+ff_passives_wcs     1           5.19           0.005            8.90              40.6
 limit               1           10             100              10                50
 ==================  ==========  =============  ===============  ================  ============
 
-The start-up run at ff_cold stopped at 8.94 us with "timestep too small ... trouble with node
-droop_vstore", while VSTORE was still ramping in the start-up part of the deck and the second part
-was repeating its readings at 2.5 V. Which of the two parts holds the failing device was not
-found. The stop is listed in signoff/pending. At ff_passives_wcs the largest switch current
-during the ramps is 9.0 nA, the least margin of the table.
+The start-up run at ss_cold_high stopped at 44.07 us with "timestep too small ... trouble with
+node vstore" in its eighth ramp case (storage node to 3 V, both sources from 1 us). A rerun of
+that corner with ``signoff sim crossings/crossings.toml startup --corner ss_cold_high`` stopped
+at the same point, and its cases 1 and 4 (storage node to 3 V) had left VMAX 93.0 and 95.1 mV
+short, close to the 100 mV limit. The stop is listed in signoff/pending. The start-up run at
+ff_cold, which stopped on an earlier tav_lshift, now finishes.
 
 Race
 ----

@@ -156,3 +156,87 @@ blocks on their schematics.
      - the chains are one cell, tav_chains, which the lock's lsb_3v3 names
      - discharge bench lsb_3v3 on the extracted tav_chains: 26.2 mV at tt, 26.7 mV at fast
        (signoff sim); the slow run stops numerically
+
+Review of the drawn core
+------------------------
+
+After the corners were closed and tav_chains, tav_mutex and tav_lshift were drawn, the design
+was reviewed again on a CI run of commit e2c3d62, copies of its decks with other settings and a
+whole-circuit sweep at inputs that no bench uses. The figures in the last column come from
+``signoff sim`` runs of commit 877a2b6 or later on the extracted core unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR24
+     - the cure of V_end at the high-supply crossing lengthens every conversion and breaks the
+       energy row
+     - serious
+     - one thick-oxide stage into a 2.5 um MIM in the reference chain, so the reference slows
+       with the hv corner and the cold and V_end at tt stays at 1.29 V; 16 sample ticks instead
+       of 32; a leaner tav_mutex and tav_siggen (0.359 pJ a step, 0.222 pJ a reference-only tick)
+     - sweep e_conv_3v3_pj at tt in CI; v_end_high_supply in CI
+   * - DR25
+     - CI does not fit a 2-core machine
+     - serious
+     - not built yet
+     - the CPU time that .ci/run prints (not built yet; ci_time in signoff/pending)
+   * - DR26
+     - numerical stops void lsb_3v3 at slow and two mismatch samples
+     - serious
+     - a 0.2 ns maximum step in the race and discharge decks, which the typical and slow races
+       and the typical discharge of the new reference chain needed; the slow discharge and the
+       mismatch samples are not built yet
+     - race at every corner and crossing (run); lsb_3v3 at slow and err_3v0_mismatch in
+       signoff/pending
+   * - DR27
+     - the README's two commands fail on a fresh machine
+     - serious
+     - not built yet
+     - not built yet
+   * - DR28
+     - the wake figure measures the bench's schedule
+     - serious
+     - not built yet
+     - not built yet
+   * - DR29
+     - WIN reaches tav_ctrl 0.26 ns before TICK at slow
+     - serious
+     - TICK is DONE delayed through long PMOS stacks in tav_siggen, and tav_mutex clears WIN
+       while CONV is low
+     - own row win_setup, at least 1.5 ns at every corner (race bench in CI): 3.05, 3.53 and
+       2.64 ns at tt, slow and fast; 1.89 ns at ff_cold, the least of the crossings
+       (doc/crossings.rst)
+   * - DR30
+     - the switches' hold-off arms only on a fast VMAX edge
+     - critical
+     - the hold-off of tav_lshift is set by a leakage-bounded detector on VMAX whenever VDD12
+       is absent
+     - startup bench with 1 ms and 1 s ramps and VDD12 lost in a sample, at every corner in CI
+       and at the crossings; own row holdoff_slow_ramp, 30 mismatch samples at fast, all with
+       both switches off
+   * - DR31
+     - the corners never skew the lv devices against the hv devices
+     - serious
+     - the thick-oxide reference stage of DR24, which makes the reference follow the hv corner
+     - ``make skew`` (doc/crossings.rst): V_end 1.490 V at lv ff, hv ss, -40 C and 1.32 V, and
+       1.064 V at lv ss, hv ff, 85 C and 1.08 V
+   * - DR32
+     - the selector holds its choice through the whole reading
+     - minor
+     - a limit of use: VSTORE stays above 1.8 V from START until VALID once it has been read
+       above VCAL
+     - the README's limits of use (not simulated here); the datasheet is not built yet
+   * - DR33
+     - between readings with EN high the loop's rail leaks four times the idle row
+     - serious
+     - tav_pgate opens only while EN and RUN are high and releases the loop's RUN and TICK once
+       VDDA is up; recharging VDDA costs 2.0 pJ a reading at tt
+     - own row idle_enabled, at most 30 nA at fast (idle bench in CI): 6.07 nA; sweep energy at
+       tt in CI

@@ -11,7 +11,7 @@ import numpy as np
 # Datasheet ratio k_typ
 # This is k_fit of `signoff sim signoff/tavsense.toml discharge --corner tt` on the
 # typical core with tav_chains, tav_mutex and tav_lshift extracted from their layouts.
-K_TYP = 0.0079246
+K_TYP = 0.0079247
 V_CAL = 2.5
 
 # Read delays after the strobe edges

@@ -92,6 +92,15 @@ CPU time of one run with the other cores busy, from `signoff sim` on this machin
 5 minutes, race about 3 minutes, blk_mutex and the other block benches under a minute. The CI
 run above took 2623 s and 317 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed at.
 
+## Limits of use
+
+Keep VSTORE above 1.8 V (VCAL less 0.7 V) from START until VALID once it has been read above
+VCAL. The selector holds the choice that it made at the sample for the whole reading, so if
+VSTORE falls below about 1.8 V while VCAL is at 2.5 V before SELECT falls, about 130 uA flows
+from VCAL into VSTORE for the rest of the reading and VMAX settles below VS. This case comes from the design review of the drawn core
+(doc/design_review.rst, DR32) and was not simulated in this project. A storage node of a few
+microfarads under a milliampere load moves by millivolts in a reading.
+
 ## Commands
 
 You need ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Python 3 with numpy and
@@ -107,6 +116,9 @@ input, its code and its calibrated error (about 55 CPU-minutes):
 Run the tests (CI runs this, then `signoff run` on each configuration):
 
     make test
+
+`make crossings` and `make skew` run the short benches at the crossing corners and the race with
+the thin-oxide and thick-oxide devices at opposite corners (doc/crossings.rst), outside CI.
 
 `make smoke` runs the controller in ngspice through d_cosim with a scripted tick and WIN pattern,
 `make rtl-check` runs its reset, RECAL and CALERR checks in Icarus, and `make tables` rebuilds the
