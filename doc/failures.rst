@@ -677,3 +677,102 @@ its longer conversions raise the energy, which is 98.0 pJ of the 100 pJ allowed.
 run at ff, -40 C and 1.32 V stopped with "timestep too small" at 8.94 us, and its device is not
 found. Both are listed in signoff/pending.
 
+
+Reference chain on the 1.2 V rail alone
+---------------------------------------
+
+The five thin-oxide inverters of the first reference chain ran from VDDA only, so their delay
+followed VDD12 and the lv corner while the sensed chain follows VS and the hv corner. V_end rose
+0.42 to 0.55 V per volt of VDD12 and reached 1.641 V at ss, -40 C and 1.32 V. A longer chain of
+the same kind lowers V_end everywhere, which costs steps and energy at every input. The cure puts
+one thick-oxide inverter with a narrow PMOS into a 2.5 um MIM in the middle of the chain, so
+the reference slows with the hv corner and the cold as the sensed chain does. The race bench on
+the extracted core gave 1.3926 V at ss, -40 C and 1.32 V.
+
+Thin-oxide PMOS after the slow MIM node
+---------------------------------------
+
+The first reference chains with a MIM load fed the slow node into a thin-oxide inverter. At slow
+its PMOS had its drain pushed above VDDA as the slow edge crossed, and the race stopped with
+"timestep too small". A chain with two MIM nodes stopped the same way. The stage after the MIM
+node now has a thick-oxide PMOS and a thin-oxide NMOS.
+
+Reference edge missing in the chains' block bench at slow
+---------------------------------------------------------
+
+With the MIM in the reference chain, the reference edge takes up to 12 ns at slow, longer than
+the 5 ns half step of the block bench, so t_ref was not measured. The bench now steps every
+30 ns.
+
+Race stops and a race that ran out of time
+------------------------------------------
+
+With the MIM reference chain the slow race stopped with "timestep too small" at 0.886 us, in the
+middle of the conversion (VS 1.569 V), and the typical one at 1.145 us, after its loss, with VS
+near 1.2 V. A copy of the typical deck with gmin 1e-10 and rshunt 1e10 still stopped, and one with
+a 0.2 ns maximum step finished. The race bench now limits the step to 0.2 ns. The slow race then
+ran to its end at 1.6 us with the sensed chain still winning at VS = 1.24 V, because the step
+period at slow is now 23.6 ns. The bench runs for 2.4 us.
+
+Switch hold-off armed only by a fast VMAX edge
+----------------------------------------------
+
+The hold-off latch of tav_lshift was set only by the current of a 24 fF MIM as VMAX rose. On a
+harvester's cold start, with VDD12 absent and the storage node rising at 1 V/ms or slower, that
+current is below the leakage of the device that clears the latch at 85 C, so the latch stayed
+clear and each shifter's core settled by leakage and mismatch. In the holdoff bench at fast with
+30 mismatch samples, sample 27 settled with a switch on and drew 571 nA. The hold-off is now set
+by a leakage-bounded detector on VMAX whenever VDD12 is absent: an off PMOS leaks into a 55 fF
+reservoir, and a PMOS whose gate is VDD12 passes it to HOLD.
+
+Holdoff bench stopped on the floating comparison latch
+------------------------------------------------------
+
+While the shifters hold, the comparison latch of tav_maxsel and its gating stacks float, and the
+latch flips after the storage node passes VCAL. With 0.1 ms steps the nominal holdoff run stopped
+there with "timestep too small", and with 20 us steps samples 27 and 29 of 30 at fast stopped at
+0.1806 s. With 5 us steps all 30 samples finished with both switches off (run of 23 December,
+37 CPU-minutes).
+
+Clock state latch in tav_siggen
+-------------------------------
+
+A leaner tav_siggen kept the clock state in an SR latch. While VDDA ramped the latch came up in
+no defined state and the loop hung at power-up. CLK is now the NAND of RUN and the complement of
+DONE, which holds no state.
+
+Numerical stops in the leaner tav_mutex
+---------------------------------------
+
+Cutting the devices of tav_mutex for energy met several stops with "timestep too small". The
+inner node n6 of the done gate's PMOS stack was pushed past VDDA when the late input drove the
+device at the rail, and the two-stage DONE gate diverged from one iterate to the next. The stack
+now has its late input (rreq at slow) on the device at doneb, and DONE is driven in one stage
+after doneb. With the arbiter devices narrowed to 0.8 and 1 um, the stack node n4 floated and the
+slow and hot races stopped, so the arbiter keeps 1.5 um devices.
+
+Metal1 area in the redrawn tav_mutex
+------------------------------------
+
+In the first redraw of the narrower tav_mutex, the Metal1 pad of a single-contact diffusion was
+below the minimum area, and DRC failed. The pad now runs on into the row.
+
+Loop rail on between readings
+-----------------------------
+
+tav_pgate kept VDDA on while EN was high, so an enabled converter leaked through the whole loop
+between readings (122.6 nA at fast, 85 C, against 30 nA). The header now opens only while EN and
+RUN are both high. The loop's own RUN and TICK come through tav_pgate and are held until a
+delayed copy of RUN is up, because as VDDA ramps the reference edge follows it, DONE comes up
+high and a runt TICK follows. The delay is 30, 63 and 18 ns at tt, slow and fast from settled
+rails. At slow, when EN and RUN rise 2 ns after VDD12, TICK sits at 0.27 to 0.38 V until the
+delayed copy is up, below the logic threshold, and CLKS reaches 0.46 V while VDDA is at 0.75 V
+without moving the sensed chain's output. Neither is cured.
+
+Start-up stop at ss, -40 C and 1.32 V
+-------------------------------------
+
+With the level-armed hold-off, the start-up run at the crossing ss_cold_high stops with
+"timestep too small" at 44.07 us in its eighth ramp case (storage node to 3 V, both sources from
+1 us), twice at the same point. The device behind the stop is not found, and the stop is listed
+in signoff/pending.
