@@ -2,15 +2,18 @@
 
 tavsense is a storage-voltage monitor IP for an energy-harvesting power-management chip on IHP
 SG13G2. A 6.2 pF capacitor Cs (MIM beside thick-oxide gate) is sampled from the storage node (1.6
-to 3.3 V) and then powers an sg13_hv inverter chain. Each step, one edge enters that chain and an
-sg13_lv reference chain on the 1.2 V rail, a MUTEX decides which arrives first, and the sensed
-chain's switching drains a fixed fraction k of Cs's charge. The number of steps that the sensed
-chain wins is the raw code, which is logarithmic in the input:
+to 3.3 V) and then powers an sg13_hv inverter chain. Each step, one edge enters that chain and a
+reference chain on the 1.2 V rail (thin oxide, with one thick-oxide stage into a MIM so that it
+follows the hv corner), a MUTEX decides which arrives first, and the sensed chain's switching
+drains a fixed fraction k of Cs's charge. The number of steps that the sensed chain wins is the
+raw code, which is logarithmic in the input:
 
     n = ceil( ln(V_in / V_end) / -ln(1 - k) )
 
 At enable the converter reads a 2.5 V calibration input and subtracts that code from every later
 reading, so the calibrated code c = n - n_cal reads back through V = 2.5 V (1 - k_typ)^(-c).
+The 1.2 V rail of the loop (VDDA) is switched on by tav_pgate only while EN is high and a
+reading is under way, so an enabled converter leaks no more between readings than a disabled one.
 
 ```
  VSTORE --1k-->+-----------+  VMAX   +-----------+
@@ -26,11 +29,14 @@ reading, so the calibrated code c = n - n_cal reads back through V = 2.5 V (1 - 
                       |                 |                     |            |-- DONE
            CLK ------>| reference chain |-------------------->|            |
                       +-----------------+  ref edge 0..VDDA   +------------+
-   +-----------+  VDDA      +------------+  CLK, CLKS                |
+   +-----------+ VDDA, RUN  +------------+  CLK, CLKS                |
    | tav_pgate |----------->| tav_siggen |<--------- DONE -----------+
-   +-----------+            +------------+--- TICK, WIN ---> tav_ctrl (SystemVerilog)
-     VDD12, EN                   ^ RUN, CONV <--------------- tav_ctrl ---> CODE, RAW, VALID, UNDER,
-                                                              START, RECAL    OVF, CALERR, SELECT
+   |           |<-- TICK ---|            |<--------- CONV ----------+
+   +-----------+            +------------+                          |
+     ^ VDD12, EN, RUN  | TICK                    WIN                |
+     |                 v                          v                 |
+     +-------------------------- tav_ctrl (SystemVerilog) ----------+
+                                  ^ START, RECAL  | CODE, RAW, VALID, UNDER, OVF, CALERR, SELECT
 ```
 
 ## Results
