@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work, and the revised plan again after the first cut. Each
 finding below gives the failing case, its severity, the fix and the run or test that covers it.
 "Not built yet" means that the covering run belongs to later work and is listed in
-signoff/pending. "CI run" is the run of .ci/run whose figures the README lists (commit
-8b6891f), with tav_chains, tav_mutex and tav_lshift extracted from their layouts and the other
+signoff/pending. In the first table, "CI run" is the run of .ci/run of commit
+8b6891f, with tav_chains, tav_mutex and tav_lshift extracted from their layouts and the other
 blocks on their schematics.
 
 .. list-table::
@@ -162,9 +162,9 @@ Review of the drawn core
 
 After the corners were closed and tav_chains, tav_mutex and tav_lshift were drawn, the design
 was reviewed again on a CI run of commit e2c3d62, copies of its decks with other settings and a
-whole-circuit sweep at inputs that no bench uses. The figures in the last column come from
-``signoff sim`` runs of commit 877a2b6 or later on the extracted core unless the row names
-another run.
+whole-circuit sweep at inputs that no bench uses. The figures in the last column come from the
+CI run of commit a828e14 whose figures the README lists, with tav_chains, tav_mutex and
+tav_lshift extracted, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,8 @@ another run.
      - one thick-oxide stage into a 2.5 um MIM in the reference chain, so the reference slows
        with the hv corner and the cold and V_end at tt stays at 1.29 V; 16 sample ticks instead
        of 32; a leaner tav_mutex and tav_siggen (0.359 pJ a step, 0.222 pJ a reference-only tick)
-     - sweep e_conv_3v3_pj at tt in CI; v_end_high_supply in CI
+     - sweep e_conv_3v3_pj at tt: 89.5 pJ, about 91.5 pJ with VDDA recharged from 0 V (README);
+       v_end_high_supply: 1.385, 1.393 and 1.323 V at tt, slow and fast with VDDA at 1.32 V
    * - DR25
      - CI does not fit a 2-core machine
      - serious
@@ -191,10 +192,11 @@ another run.
      - numerical stops void lsb_3v3 at slow and two mismatch samples
      - serious
      - a 0.2 ns maximum step in the race and discharge decks, which the typical and slow races
-       and the typical discharge of the new reference chain needed; the slow discharge and the
-       mismatch samples are not built yet
-     - race at every corner and crossing (run); lsb_3v3 at slow and err_3v0_mismatch in
-       signoff/pending
+       and the typical discharge of the new reference chain needed; tav_pgate holds the loop
+       while VDDA ramps, and all 30 mismatch samples now finish; the slow discharge is not built
+       yet
+     - race at every corner and crossing; err_3v0_mismatch over 30 of 30 samples (29 at +2.0 mV,
+       1 at -21.8 mV); lsb_3v3 at slow in signoff/pending
    * - DR27
      - the README's two commands fail on a fresh machine
      - serious
@@ -211,7 +213,7 @@ another run.
      - TICK is DONE delayed through long PMOS stacks in tav_siggen, and tav_mutex clears WIN
        while CONV is low
      - own row win_setup, at least 1.5 ns at every corner (race bench in CI): 3.05, 3.53 and
-       2.64 ns at tt, slow and fast; 1.89 ns at ff_cold, the least of the crossings
+       2.70 ns at tt, slow and fast; 1.89 ns at ff_cold, the least of the crossings
        (doc/crossings.rst)
    * - DR30
      - the switches' hold-off arms only on a fast VMAX edge
@@ -219,7 +221,7 @@ another run.
      - the hold-off of tav_lshift is set by a leakage-bounded detector on VMAX whenever VDD12
        is absent
      - startup bench with 1 ms and 1 s ramps and VDD12 lost in a sample, at every corner in CI
-       and at the crossings; own row holdoff_slow_ramp, 30 mismatch samples at fast, all with
+       and at the crossings except ss_cold_high, where the run stops (signoff/pending); own row holdoff_slow_ramp, 30 mismatch samples at fast, all with
        both switches off
    * - DR31
      - the corners never skew the lv devices against the hv devices
@@ -238,5 +240,5 @@ another run.
      - serious
      - tav_pgate opens only while EN and RUN are high and releases the loop's RUN and TICK once
        VDDA is up; recharging VDDA costs 2.0 pJ a reading at tt
-     - own row idle_enabled, at most 30 nA at fast (idle bench in CI): 6.07 nA; sweep energy at
-       tt in CI
+     - own row idle_enabled, at most 30 nA at fast (idle bench in CI): 6.07 nA; the recharge
+       from 0 V, 1.69 pC and 2.0 pJ at tt, comes from a scratch run of the power gate

@@ -41,62 +41,75 @@ reading is under way, so an enabled converter leaks no more between readings tha
 
 ## Results
 
-Every figure below comes from one CI run of commit 8b6891f (`bash .ci/run` in a clean clone with
-an empty HOME: 2623 s of wall time and 317 CPU-minutes on 8 cores, ending in SIGNOFF OPEN for
+Every figure below comes from one CI run of commit a828e14 (`bash .ci/run` in a clean clone with
+an empty HOME: 3906 s of wall time and 451 CPU-minutes on 8 cores, ending in SIGNOFF OPEN for
 tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its line names another
 run. Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and
 the other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the
 whole-circuit benches. No figure comes from a model. A dash means that the corner is not judged
-for that bench, and "stops" means that ngspice stopped with "timestep too small"
-(doc/failures.rst).
+for that bench.
 
 | figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| largest calibrated error, 1.6 to 3.3 V | 11.5 mV | 24.3 mV | 49.4 mV | 60 mV at tt, 100 mV | sweep |
-| calibrated error at 1.8 V | -10.2 mV | -24.3 mV | +4.1 mV | within 100 mV | sweep |
-| calibrated error at 3.0 V | +2.0 mV | +2.0 mV | -21.8 mV | within 100 mV | sweep |
-| raw codes at 3.3 / 2.5 / 1.6 V | 106 / 71 / 14 | 101 / 66 / 8 | 113 / 80 / 24 | 1.6 V at least 1 | sweep |
+| largest calibrated error, 1.6 to 3.3 V | 23.4 mV | 29.1 mV | 23.4 mV | 60 mV at tt, 100 mV | sweep |
+| calibrated error at 1.8 V | -10.2 mV | -10.2 mV | +4.1 mV | within 100 mV | sweep |
+| calibrated error at 3.0 V | +2.0 mV | +26.0 mV | -21.8 mV | within 100 mV | sweep |
+| raw codes at 3.3 / 2.5 / 1.6 V | 118 / 84 / 27 | 134 / 99 / 41 | 113 / 79 / 24 | 1.6 V at least 1 | sweep |
 | UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep |
-| energy of a 3.3 V reading | 98.0 pJ | 82.7 pJ | 122.2 pJ | 100 pJ at tt | sweep |
-| enable to first code at 3.3 V | - | 6.25 us | - | 12 us at slow | wake |
-| conversion of 3.3 V, sample start to VALID | - | 2.20 us | - | 6 us at slow | wake |
-| calibrated error at 3.0 V, 30 mismatch samples | 27 at +2.0 mV, 1 at -21.8 mV, 2 stop | - | - | within 60 mV | point |
-| idle current | - | - | 11.5 nA | 30 nA at fast | idle |
-| V_end (VS at the first loss) | 1.4323 V | 1.5077 V | 1.3134 V | 1.6 V | race |
-| WIN setup to TICK | 0.41 ns | 0.26 ns | 0.46 ns | | race |
-| LSB at 3.3 V | 26.15 mV | stops | 26.73 mV | 30 mV | discharge |
-| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.913 / 7.933 / 7.918 / 7.920 / 7.926 | stops | 8.117 / 8.125 / 8.108 / 8.101 / 8.100 | | discharge |
-| k_spread (largest over smallest k, less one) | 0.25 % | stops | 0.31 % | 2.5 % at tt, 4.5 % | discharge |
-| k_fit over 1.6 to 3.3 V | 0.0079246 (k_typ) | stops | 0.0081139 | | discharge |
+| energy of a 3.3 V reading | 89.5 pJ | 86.5 pJ | 101.3 pJ | 100 pJ at tt | sweep |
+| enable to first code at 3.3 V | - | 7.74 us | - | 12 us at slow | wake |
+| conversion of 3.3 V, sample start to VALID | - | 3.58 us | - | 6 us at slow | wake |
+| calibrated error at 3.0 V, 30 mismatch samples | 29 at +2.0 mV, 1 at -21.8 mV | - | - | within 60 mV | point |
+| idle current, EN low | - | - | 6.06 nA | 30 nA at fast | idle |
+| idle current, EN high between readings | - | - | 6.07 nA | 30 nA at fast (own row) | idle |
+| V_end (VS at the first loss) | 1.2912 V | 1.1664 V | 1.3230 V | 1.6 V | race |
+| V_end with VDD12 at 1.32 V | 1.3853 V | 1.3927 V | 1.3230 V | 1.45 V (own row) | race |
+| WIN setup to TICK | 3.05 ns | 3.53 ns | 2.70 ns | 1.5 ns (own row) | race |
+| LSB at 3.3 V | 26.23 mV | not measured | 26.73 mV | 30 mV | discharge |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | not measured | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
+| k_spread (largest over smallest k, less one) | 1.08 % | not measured | 0.68 % | | discharge |
+| k_fit over 1.6 to 3.3 V | 0.0079247 (k_typ) | not measured | 0.0080940 | | discharge |
 | level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift |
-| back-feed, largest | 1.10 nA | 1.44 nA | 5.86 nA | 10 nA | backfeed |
-| VMAX short after ramps | 0 mV | 60 mV | 0.005 mV | 100 mV | startup |
-| largest switch current through the ramps, VDD12 absent at first | 0.53 nA | 0.016 nA | 8.5 nA | 10 nA | startup |
-| VMAX sag after 20 readings at 2.5 V | 38.8 mV | 36.3 mV | 43.5 mV | 50 mV (own row) | startup |
-| mutex done delay | 0.49 ns | 0.82 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex |
+| back-feed, largest | 1.72 nA | 1.38 nA | 5.82 nA | 10 nA | backfeed |
+| VMAX short after ramps | 0.001 mV | 95.9 mV | 0.005 mV | 100 mV | startup |
+| largest switch current through the ramps, VDD12 absent at first, 1 ms and 1 s ramps included | 0.48 nA | 0.008 nA | 8.37 nA | 10 nA | startup |
+| both switches off through 100 ms ramps with VDD12 absent, 30 mismatch samples | - | - | 30 of 30 | every sample (own row) | holdoff |
+| VMAX sag after 20 readings at 2.5 V | 39.5 mV | 36.8 mV | 44.3 mV | 50 mV (own row) | startup |
+| mutex done delay | 0.50 ns | 0.85 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex |
+| mutex energy of one race | 144 fJ | 117 fJ | 182 fJ | 190 fJ (tav_mutex) | blk_mutex |
 
 | drawn block | area |
 |---|---|
-| tav_chains | 397 um2 |
-| tav_mutex | 370 um2 |
-| tav_lshift | 813 um2 (each of three) |
+| tav_chains | 389 um2 |
+| tav_mutex | 315 um2 |
+| tav_lshift | 922 um2 (each of three) |
 
-Two of the 30 mismatch samples stop numerically (at 18 ns while VDDA ramps, and at 0.43 us), so
-err_3v0_mismatch stays open. The slow discharge stops at 1.789 us, so lsb_3v3 and k are not
-measured there. Energy at tt is 2 pJ inside its limit.
+The slow discharge runs out of its 2.6 us before its 3.3 V conversion ends, so lsb_3v3 and k are
+not measured there. The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
+one code above their value (2.5 V reads code 1, +20 mV), and at tt and fast the 3.3 or 3.0 V
+input reads one code below.
 
-V_end moves with the 1.2 V rail and with temperature. `make crossings` (doc/crossings.rst) gave
-1.641 V at ss, -40 C and VDD12 = 1.32 V, above the 1.6 V limit, and 1.205 V at ff, 85 C and
-1.08 V. On the schematic of a seven-stage reference chain (not in this tree), dV_end/dVDD12 was
-0.42 V/V at tt and 0.45 V/V at slow, and dV_end/dT -0.78 mV/K at tt (27 to 85 C) and
--0.57 mV/K at slow; the fast and cold runs stopped. RECAL restores the error after such drift:
-`make drift` gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and
--300 mV at tt, slow and fast, on the schematic before the cells were drawn.
+Of the 89.5 pJ of a 3.3 V reading at tt, 40.2 pJ come from the storage node, which recharges Cs
+from V_end, and 49.3 pJ from VDD12: 5.0 pJ from START to the end of the 16-tick store sample and
+44.3 pJ over the 118 conversion steps. In a probed copy of the typical discharge run
+(`scripts/energy_split.py`, 118 steps), a step draws 0.160 pJ in tav_mutex, 0.104 pJ in
+tav_siggen and 0.079 pJ in tav_chains from VDDA, and 0.370 pJ from VDD12 in all. In the sweep the
+readings follow each other closely, so VDDA has barely decayed when a reading starts. A reading
+after a long pause also recharges VDDA from 0 V, about 2.0 pJ more at tt (a scratch run of the
+power gate: 1.69 pC from VDD12), or about 91.5 pJ in all.
 
-CPU time of one run with the other cores busy, from `signoff sim` on this machine: sweep about
-53 minutes a corner (20.7 us simulated), point about 5.7 minutes a sample, discharge about
-5 minutes, race about 3 minutes, blk_mutex and the other block benches under a minute. The CI
-run above took 2623 s and 317 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed at.
+V_end moves with the 1.2 V rail: dV_end/dVDD12 is 0.78 V/V at tt and 0.94 V/V at slow (the race
+rows above), more than the 0.42 to 0.55 V/V of the earlier all-thin-oxide reference chain, whose
+V_end was 1.43 V at tt and 1.64 V at ss, -40 C and 1.32 V. With the lv and hv devices at opposite
+corners (`make skew`) V_end stays between 1.064 and 1.490 V, and at the six crossings between
+1.156 and 1.393 V (doc/crossings.rst). RECAL restores the error after such drift: `make drift`
+gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and -300 mV at tt, slow
+and fast, on the schematic before the cells were drawn.
+
+The CI run above took 3906 s and 451 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
+at. On this machine one sweep at tt with the other cores busy took about 44 CPU-minutes (25.7 us
+simulated), the 30 holdoff samples about 37 CPU-minutes, a race about 2 minutes and the slow
+wake about 21 minutes.
 
 ## Limits of use
 
@@ -115,7 +128,7 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fai
 pending list.
 
 Run the main job, a conversion sweep of the whole circuit at the typical corner, which prints each
-input, its code and its calibrated error (about 55 CPU-minutes):
+input, its code and its calibrated error (about 45 CPU-minutes):
 
     make sim
 
