@@ -3,6 +3,8 @@
 IVERILOG := iverilog -g2012 -Wall
 RTL := rtl/tav_ctrl.sv
 SMOKE := build/smoke
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 # ngspice lowers the case of sim_args, so the smoke copies reach the project by relative paths
 SMOKE_PATHS := -e 's|\$$ROOT/benches/tb/|./|g' -e 's|\$$ROOT/|../../|g'
@@ -37,19 +39,28 @@ smoke: build/tav_ctrl.vvp benches/tb/ctrl_smoke.sp benches/tb/tav_logic.spice
 	@grep -q '^smoke_failures = 0$$' $(SMOKE)/ctrl_smoke.log || { echo "smoke: FAIL"; exit 1; }
 	@echo "smoke: pass"
 
-.PHONY: test tables sim
-test: build/tav_ctrl.vvp
-	python3 -m pytest -v tests
+# set up the Python packages that the tests, the layout and the posts import
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q numpy pytest gdstk
+	touch $@
+
+.PHONY: test tables sim venv
+venv: $(VENV)/.installed
+
+test: build/tav_ctrl.vvp $(VENV)/.installed
+	$(PYTHON) -m pytest -v tests
 	$(MAKE) rtl-check
 
-tables:
-	python3 scripts/tables.py
+tables: $(VENV)/.installed
+	$(PYTHON) scripts/tables.py
 
 # Run the main job, a conversion sweep of the whole circuit at the typical corner
 SWEEP_RUN := build/signoff/tavsense.sim.sweep/spec/sweep/tt
 
-sim: all
-	signoff sim signoff/tavsense.toml sweep --corner tt; status=$$?; \
+sim: all layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/tavsense.toml sweep --corner tt; status=$$?; \
 	grep -h ': input ' $(SWEEP_RUN)/post.log | sed 's/^tavcodes: //'; exit $$status
 
 # Run each block's shortest bench at the crossing corners, outside CI
@@ -64,8 +75,8 @@ skew:
 
 # Draw the core's cells into build/gds
 .PHONY: layout
-layout:
-	$(or $(PYTHON),python3) layout/draw.py
+layout: $(VENV)/.installed
+	$(PYTHON) layout/draw.py
 
 # Run the sweep with 20 more readings at 2.5 V on both sources, outside CI (about four CPU-hours)
 SWEEP_LONG_RUN := build/signoff/tavsense.sim.sweep_long/spec/sweep_long/tt

@@ -20,10 +20,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
-* limit the step to 0.2 ns
+* run through a slow 3.3 V conversion (134 steps of up to 24 ns) and limit the step to 0.2 ns
 * With free steps the typical run stopped with a time step too small after its loss, with VS
 * near 1.2 V.
-tran 0.5n 2.6u 0 0.2n
+tran 0.5n 3.8u 0 0.2n
 let vs = v(xdut.vs)
 wrdata discharge.dat v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) vs
 .endc

@@ -19,11 +19,11 @@ XM3 VDDA enb VDD12 VDD12 sg13_hv_pmos w=24u l=0.45u ng=6  $ thick oxide for low 
 * starts, and TICK passes, only once a delayed copy of RUN is high. Thick-oxide stages make the
 * delay follow that glitch over the corners (30, 63 and 18 ns from settled rails).
 XM6 rd1 RUN VDD12 VDD12 sg13_hv_pmos w=1u l=0.45u  $ strong, so rd1 follows VDD12 up at power-up and rd2 stays low
-XM7 rd1 RUN VSS VSS sg13_hv_nmos w=0.3u l=1u
-XC2 rd1 VSS cap_cmim w=6u l=6u
-XM8 rd2 rd1 VDD12 VDD12 sg13_hv_pmos w=0.3u l=1u
+XM7 rd1 RUN VSS VSS sg13_hv_nmos w=0.3u l=1u  $ weak pull-down, with XC2 sets the first half of the delay
+XC2 rd1 VSS cap_cmim w=6u l=6u  $ about 55 fF, half the RUN delay
+XM8 rd2 rd1 VDD12 VDD12 sg13_hv_pmos w=0.3u l=1u  $ weak pull-up, with XC3 sets the second half
 XM9 rd2 rd1 VSS VSS sg13_hv_nmos w=0.3u l=1u
-XC3 rd2 VSS cap_cmim w=6u l=6u
+XC3 rd2 VSS cap_cmim w=6u l=6u  $ as XC2
 
 * square the delayed copy on VDDA, which is off between readings
 XM10 rd3 rd2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
@@ -40,11 +40,11 @@ XM18 RUNL runlb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 XM19 RUNL runlb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * pass TICK only while the delayed copy of RUN is high, so the last tick stays whole
-XM20 tickb rdel VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XM20 tickb rdel VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u  $ the TICK gate is twice the minimum, so it adds little to TICK's delay after WIN
 XM21 tickb TICKL VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XM22 tickb TICKL n3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XM23 n3 rdel VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XM24 TICK tickb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u
+XM24 TICK tickb VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u  $ drives the logic's input buffer and the wire to tav_ctrl
 XM25 TICK tickb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XM26 TICK rd1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ holds TICK low from VDD12 while VDDA is off or ramping
 

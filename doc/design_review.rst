@@ -193,15 +193,17 @@ tav_lshift extracted, unless the row names another run.
      - serious
      - a 0.2 ns maximum step in the race and discharge decks, which the typical and slow races
        and the typical discharge of the new reference chain needed; tav_pgate holds the loop
-       while VDDA ramps, and all 30 mismatch samples now finish; the slow discharge is not built
-       yet
+       while VDDA ramps, and all 30 mismatch samples now finish; the discharge deck runs 3.8 us,
+       which a slow 3.3 V conversion needs
      - race at every corner and crossing; err_3v0_mismatch over 30 of 30 samples (29 at +2.0 mV,
-       1 at -21.8 mV); lsb_3v3 at slow in signoff/pending
+       1 at -21.8 mV); lsb_3v3 at slow 25.87 mV (signoff sim of the 3.8 us deck)
    * - DR27
      - the README's two commands fail on a fresh machine
      - serious
-     - not built yet
-     - not built yet
+     - the make targets install build/venv and draw the layout themselves, and .ci/run calls
+       them
+     - make test in a fresh copy of the tree with an empty HOME: 69 passed, rtl-check 0 failures;
+       make sim there: see the README
    * - DR28
      - the wake figure measures the bench's schedule
      - serious

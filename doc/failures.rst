@@ -654,8 +654,9 @@ state. The tree before the cure stopped 10 of its 30 samples at times from 18 ns
 that tree, a footer that held the floating FOOT node of tav_maxsel's comparison latch at VSS (FOOT
 sat at -0.27 V at such a stop) let three of five stopped samples finish, but the other two stopped
 later instead. The footer is not the cause, so it was not kept. The power-up
-stop needs the loop's logic held in a defined state while VDDA ramps, or a faster VDDA edge, and
-is listed in signoff/pending.
+stop needs the loop's logic held in a defined state while VDDA ramps, or a faster VDDA edge.
+Once tav_pgate held the loop until VDDA was up (see "Loop rail on between readings"), all 30
+samples finished in the CI run of commit a828e14.
 
 Conversion read past the end of the trace
 -----------------------------------------
@@ -675,7 +676,9 @@ above the 1.6 V limit. The higher rail speeds up the reference chain, while the 
 from VS. The seven-stage reference chain designed for this crossing is not in the tree, because
 its longer conversions raise the energy, which is 98.0 pJ of the 100 pJ allowed. The start-up
 run at ff, -40 C and 1.32 V stopped with "timestep too small" at 8.94 us, and its device is not
-found. Both are listed in signoff/pending.
+found. The thick-oxide reference stage cured the first (see "Reference chain on the 1.2 V rail
+alone"), and the start-up run at ff, -40 C and 1.32 V finishes with the level-armed hold-off of
+tav_lshift.
 
 
 Reference chain on the 1.2 V rail alone
@@ -687,7 +690,10 @@ followed VDD12 and the lv corner while the sensed chain follows VS and the hv co
 the same kind lowers V_end everywhere, which costs steps and energy at every input. The cure puts
 one thick-oxide inverter with a narrow PMOS into a 2.5 um MIM in the middle of the chain, so
 the reference slows with the hv corner and the cold as the sensed chain does. The race bench on
-the extracted core gave 1.3926 V at ss, -40 C and 1.32 V.
+the extracted core gave 1.3927 V at ss, -40 C and 1.32 V in the CI run of commit a828e14. The
+thick-oxide stage does not make V_end follow VDD12 less, as it was meant to: dV_end/dVDD12 is
+0.78 V/V at tt and 0.94 V/V at slow in that run. V_end is lower at every corner instead, so the
+crossing is met and the recalibration rule must allow for the larger drift.
 
 Thin-oxide PMOS after the slow MIM node
 ---------------------------------------
@@ -712,7 +718,10 @@ middle of the conversion (VS 1.569 V), and the typical one at 1.145 us, after it
 near 1.2 V. A copy of the typical deck with gmin 1e-10 and rshunt 1e10 still stopped, and one with
 a 0.2 ns maximum step finished. The race bench now limits the step to 0.2 ns. The slow race then
 ran to its end at 1.6 us with the sensed chain still winning at VS = 1.24 V, because the step
-period at slow is now 23.6 ns. The bench runs for 2.4 us.
+period at slow is now 23.6 ns. The bench runs for 2.4 us. Once tav_pgate held the loop at each
+RUN rise, the typical discharge run stopped the same way after its loss (2.244 us), and the
+discharge deck takes the same 0.2 ns limit. Its 2.6 us then ended before the slow 3.3 V
+conversion did, so it runs for 3.8 us.
 
 Switch hold-off armed only by a fast VMAX edge
 ----------------------------------------------
@@ -721,7 +730,8 @@ The hold-off latch of tav_lshift was set only by the current of a 24 fF MIM as V
 harvester's cold start, with VDD12 absent and the storage node rising at 1 V/ms or slower, that
 current is below the leakage of the device that clears the latch at 85 C, so the latch stayed
 clear and each shifter's core settled by leakage and mismatch. In the holdoff bench at fast with
-30 mismatch samples, sample 27 settled with a switch on and drew 571 nA. The hold-off is now set
+30 mismatch samples, on the tree before the cure, sample 27 settled with a switch on and drew
+571 nA. The hold-off is now set
 by a leakage-bounded detector on VMAX whenever VDD12 is absent: an off PMOS leaks into a 55 fF
 reservoir, and a PMOS whose gate is VDD12 passes it to HOLD.
 
@@ -731,8 +741,8 @@ Holdoff bench stopped on the floating comparison latch
 While the shifters hold, the comparison latch of tav_maxsel and its gating stacks float, and the
 latch flips after the storage node passes VCAL. With 0.1 ms steps the nominal holdoff run stopped
 there with "timestep too small", and with 20 us steps samples 27 and 29 of 30 at fast stopped at
-0.1806 s. With 5 us steps all 30 samples finished with both switches off (run of 23 December,
-37 CPU-minutes).
+0.1806 s. With 5 us steps all 30 samples finished with both switches off (``signoff sim
+signoff/tavsense.toml holdoff --corner fast --samples 30`` on commit 4d4ec9b, 37 CPU-minutes).
 
 Clock state latch in tav_siggen
 -------------------------------
@@ -765,7 +775,7 @@ between readings (122.6 nA at fast, 85 C, against 30 nA). The header now opens o
 RUN are both high. The loop's own RUN and TICK come through tav_pgate and are held until a
 delayed copy of RUN is up, because as VDDA ramps the reference edge follows it, DONE comes up
 high and a runt TICK follows. The delay is 30, 63 and 18 ns at tt, slow and fast from settled
-rails. At slow, when EN and RUN rise 2 ns after VDD12, TICK sits at 0.27 to 0.38 V until the
+rails (scratch copies of the race deck on commit 4f56785, extracted core). At slow, when EN and RUN rise 2 ns after VDD12, TICK sits at 0.27 to 0.38 V until the
 delayed copy is up, below the logic threshold, and CLKS reaches 0.46 V while VDDA is at 0.75 V
 without moving the sensed chain's output. Neither is cured.
 

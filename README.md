@@ -65,10 +65,10 @@ for that bench.
 | V_end (VS at the first loss) | 1.2912 V | 1.1664 V | 1.3230 V | 1.6 V | race |
 | V_end with VDD12 at 1.32 V | 1.3853 V | 1.3927 V | 1.3230 V | 1.45 V (own row) | race |
 | WIN setup to TICK | 3.05 ns | 3.53 ns | 2.70 ns | 1.5 ns (own row) | race |
-| LSB at 3.3 V | 26.23 mV | not measured | 26.73 mV | 30 mV | discharge |
-| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | not measured | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
-| k_spread (largest over smallest k, less one) | 1.08 % | not measured | 0.68 % | | discharge |
-| k_fit over 1.6 to 3.3 V | 0.0079247 (k_typ) | not measured | 0.0080940 | | discharge |
+| LSB at 3.3 V | 26.23 mV | 25.87 mV (1) | 26.73 mV | 30 mV | discharge |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | 7.742 / 7.771 / 7.768 / 7.806 / 7.839 (1) | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
+| k_spread (largest over smallest k, less one) | 1.08 % | 1.26 % (1) | 0.68 % | | discharge |
+| k_fit over 1.6 to 3.3 V | 0.0079247 (k_typ) | 0.0077749 (1) | 0.0080940 | | discharge |
 | level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift |
 | back-feed, largest | 1.72 nA | 1.38 nA | 5.82 nA | 10 nA | backfeed |
 | VMAX short after ramps | 0.001 mV | 95.9 mV | 0.005 mV | 100 mV | startup |
@@ -84,19 +84,21 @@ for that bench.
 | tav_mutex | 315 um2 |
 | tav_lshift | 922 um2 (each of three) |
 
-The slow discharge runs out of its 2.6 us before its 3.3 V conversion ends, so lsb_3v3 and k are
-not measured there. The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
+(1) In the CI run above the slow discharge ran out of its 2.6 us before its 3.3 V conversion
+ended. These figures come from `signoff sim signoff/tavsense.toml discharge --corner slow` with
+the deck lengthened to 3.8 us (extracted core, the commit after 254275f), which CI runs from then
+on. The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
 one code above their value (2.5 V reads code 1, +20 mV), and at tt and fast the 3.3 or 3.0 V
 input reads one code below.
 
 Of the 89.5 pJ of a 3.3 V reading at tt, 40.2 pJ come from the storage node, which recharges Cs
 from V_end, and 49.3 pJ from VDD12: 5.0 pJ from START to the end of the 16-tick store sample and
-44.3 pJ over the 118 conversion steps. In a probed copy of the typical discharge run
-(`scripts/energy_split.py`, 118 steps), a step draws 0.160 pJ in tav_mutex, 0.104 pJ in
+44.3 pJ over the 118 conversion steps. In a probed copy of the typical discharge run of commit
+27ebb36 on the extracted core (`scripts/energy_split.py`, 118 steps), a step draws 0.160 pJ in tav_mutex, 0.104 pJ in
 tav_siggen and 0.079 pJ in tav_chains from VDDA, and 0.370 pJ from VDD12 in all. In the sweep the
 readings follow each other closely, so VDDA has barely decayed when a reading starts. A reading
-after a long pause also recharges VDDA from 0 V, about 2.0 pJ more at tt (a scratch run of the
-power gate: 1.69 pC from VDD12), or about 91.5 pJ in all.
+after a long pause also recharges VDDA from 0 V, about 2.0 pJ more at tt (1.69 pC from VDD12 in
+a scratch copy of the race deck on commit 4f56785, extracted core), or about 91.5 pJ in all.
 
 V_end moves with the 1.2 V rail: dV_end/dVDD12 is 0.78 V/V at tt and 0.94 V/V at slow (the race
 rows above), more than the 0.42 to 0.55 V/V of the earlier all-thin-oxide reference chain, whose
@@ -107,9 +109,10 @@ gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and -300
 and fast, on the schematic before the cells were drawn.
 
 The CI run above took 3906 s and 451 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
-at. On this machine one sweep at tt with the other cores busy took about 44 CPU-minutes (25.7 us
-simulated), the 30 holdoff samples about 37 CPU-minutes, a race about 2 minutes and the slow
-wake about 21 minutes.
+at. On this machine, with the other cores busy, `signoff sim` of the sweep at tt on commit
+ad0f807 took about 44 CPU-minutes (25.7 us simulated), the 30 holdoff samples on commit 4d4ec9b
+about 37 CPU-minutes, a race about 2 minutes and the slow wake on commit ad0f807 about
+21 minutes.
 
 ## Limits of use
 
@@ -122,9 +125,10 @@ microfarads under a milliampere load moves by millivolts in a reading.
 
 ## Commands
 
-You need ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Python 3 with numpy and
-pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
+You need ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Python 3 with venv and
+pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The make
+targets install numpy, pytest and gdstk into build/venv and draw the layout themselves, so both
+commands below work in a fresh clone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 pending list.
 
 Run the main job, a conversion sweep of the whole circuit at the typical corner, which prints each
