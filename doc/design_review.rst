@@ -163,7 +163,7 @@ Review of the drawn core
 After the corners were closed and tav_chains, tav_mutex and tav_lshift were drawn, the design
 was reviewed again on a CI run of commit e2c3d62, copies of its decks with other settings and a
 whole-circuit sweep at inputs that no bench uses. The figures in the last column come from the
-CI run of commit a828e14 whose figures the README lists, with tav_chains, tav_mutex and
+CI run of commit 21ff986 whose figures the README lists, with tav_chains, tav_mutex and
 tav_lshift extracted, unless the row names another run.
 
 .. list-table::
@@ -180,7 +180,8 @@ tav_lshift extracted, unless the row names another run.
      - serious
      - one thick-oxide stage into a 2.5 um MIM in the reference chain, so the reference slows
        with the hv corner and the cold and V_end at tt stays at 1.29 V; 16 sample ticks instead
-       of 32; a leaner tav_mutex and tav_siggen (0.359 pJ a step, 0.222 pJ a reference-only tick)
+       of 32; a leaner tav_mutex and tav_siggen (0.343 pJ a step from VDDA in a probed copy of the
+       typical discharge run of commit 27ebb36)
      - sweep e_conv_3v3_pj at tt: 89.5 pJ, about 91.5 pJ with VDDA recharged from 0 V (README);
        v_end_high_supply: 1.385, 1.393 and 1.323 V at tt, slow and fast with VDDA at 1.32 V
    * - DR25
@@ -196,14 +197,14 @@ tav_lshift extracted, unless the row names another run.
        while VDDA ramps, and all 30 mismatch samples now finish; the discharge deck runs 3.8 us,
        which a slow 3.3 V conversion needs
      - race at every corner and crossing; err_3v0_mismatch over 30 of 30 samples (29 at +2.0 mV,
-       1 at -21.8 mV); lsb_3v3 at slow 25.87 mV (signoff sim of the 3.8 us deck)
+       1 at -21.8 mV); lsb_3v3 25.87 mV at slow
    * - DR27
      - the README's two commands fail on a fresh machine
      - serious
      - the make targets install build/venv and draw the layout themselves, and .ci/run calls
        them
-     - make test in a fresh copy of the tree with an empty HOME: 69 passed, rtl-check 0 failures;
-       make sim there: see the README
+     - make test and make sim in a fresh copy of commit 21ff986 with an empty HOME: 69 passed and
+       rtl-check 0 failures; the sweep at tt with the same readings as CI
    * - DR28
      - the wake figure measures the bench's schedule
      - serious
@@ -223,8 +224,8 @@ tav_lshift extracted, unless the row names another run.
      - the hold-off of tav_lshift is set by a leakage-bounded detector on VMAX whenever VDD12
        is absent
      - startup bench with 1 ms and 1 s ramps and VDD12 lost in a sample, at every corner in CI
-       and at the crossings except ss_cold_high, where the run stops (signoff/pending); own row holdoff_slow_ramp, 30 mismatch samples at fast, all with
-       both switches off
+       and at the crossings except ss_cold_high, where the run stops (signoff/pending); own row
+       holdoff_slow_ramp, 30 mismatch samples at fast, all with both switches off
    * - DR31
      - the corners never skew the lv devices against the hv devices
      - serious
@@ -243,4 +244,5 @@ tav_lshift extracted, unless the row names another run.
      - tav_pgate opens only while EN and RUN are high and releases the loop's RUN and TICK once
        VDDA is up; recharging VDDA costs 2.0 pJ a reading at tt
      - own row idle_enabled, at most 30 nA at fast (idle bench in CI): 6.07 nA; the recharge
-       from 0 V, 1.69 pC and 2.0 pJ at tt, comes from a scratch run of the power gate
+       from 0 V, 1.69 pC and 2.0 pJ at tt, comes from a scratch copy of the race deck on commit
+       4f56785

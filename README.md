@@ -41,8 +41,8 @@ reading is under way, so an enabled converter leaks no more between readings tha
 
 ## Results
 
-Every figure below comes from one CI run of commit a828e14 (`bash .ci/run` in a clean clone with
-an empty HOME: 3906 s of wall time and 451 CPU-minutes on 8 cores, ending in SIGNOFF OPEN for
+Every figure below comes from one CI run of commit 21ff986 (`bash .ci/run` in a clean clone with
+an empty HOME: 4020 s of wall time and 467 CPU-minutes on 8 cores, ending in SIGNOFF OPEN for
 tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its line names another
 run. Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and
 the other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the
@@ -65,10 +65,10 @@ for that bench.
 | V_end (VS at the first loss) | 1.2912 V | 1.1664 V | 1.3230 V | 1.6 V | race |
 | V_end with VDD12 at 1.32 V | 1.3853 V | 1.3927 V | 1.3230 V | 1.45 V (own row) | race |
 | WIN setup to TICK | 3.05 ns | 3.53 ns | 2.70 ns | 1.5 ns (own row) | race |
-| LSB at 3.3 V | 26.23 mV | 25.87 mV (1) | 26.73 mV | 30 mV | discharge |
-| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | 7.742 / 7.771 / 7.768 / 7.806 / 7.839 (1) | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
-| k_spread (largest over smallest k, less one) | 1.08 % | 1.26 % (1) | 0.68 % | | discharge |
-| k_fit over 1.6 to 3.3 V | 0.0079247 (k_typ) | 0.0077749 (1) | 0.0080940 | | discharge |
+| LSB at 3.3 V | 26.23 mV | 25.87 mV | 26.73 mV | 30 mV | discharge |
+| k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | 7.741 / 7.771 / 7.768 / 7.806 / 7.839 | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
+| k_spread (largest over smallest k, less one) | 1.08 % | 1.26 % | 0.68 % | | discharge |
+| k_fit over 1.6 to 3.3 V | 0.0079247 (k_typ) | 0.0077749 | 0.0080940 | | discharge |
 | level shifter toggles on a 1.6 V rail | - | 1 | - | 1 at slow | lshift |
 | back-feed, largest | 1.72 nA | 1.38 nA | 5.82 nA | 10 nA | backfeed |
 | VMAX short after ramps | 0.001 mV | 95.9 mV | 0.005 mV | 100 mV | startup |
@@ -84,10 +84,7 @@ for that bench.
 | tav_mutex | 315 um2 |
 | tav_lshift | 922 um2 (each of three) |
 
-(1) In the CI run above the slow discharge ran out of its 2.6 us before its 3.3 V conversion
-ended. These figures come from `signoff sim signoff/tavsense.toml discharge --corner slow` with
-the deck lengthened to 3.8 us (extracted core, the commit after 254275f), which CI runs from then
-on. The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
+The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
 one code above their value (2.5 V reads code 1, +20 mV), and at tt and fast the 3.3 or 3.0 V
 input reads one code below.
 
@@ -108,7 +105,7 @@ corners (`make skew`) V_end stays between 1.064 and 1.490 V, and at the six cros
 gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and -300 mV at tt, slow
 and fast, on the schematic before the cells were drawn.
 
-The CI run above took 3906 s and 451 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
+The CI run above took 4020 s and 467 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
 at. On this machine, with the other cores busy, `signoff sim` of the sweep at tt on commit
 ad0f807 took about 44 CPU-minutes (25.7 us simulated), the 30 holdoff samples on commit 4d4ec9b
 about 37 CPU-minutes, a race about 2 minutes and the slow wake on commit ad0f807 about
@@ -128,7 +125,8 @@ microfarads under a milliampere load moves by millivolts in a reading.
 You need ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Python 3 with venv and
 pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The make
 targets install numpy, pytest and gdstk into build/venv and draw the layout themselves, so both
-commands below work in a fresh clone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
+commands below work in a fresh clone (run on commit 21ff986 with an empty HOME: `make test` passed
+69 tests and the logic checks, and `make sim` printed its seven readings in 48 minutes). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 pending list.
 
 Run the main job, a conversion sweep of the whole circuit at the typical corner, which prints each
