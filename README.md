@@ -126,7 +126,8 @@ You need ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Pytho
 pip, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The make
 targets install numpy, pytest and gdstk into build/venv and draw the layout themselves, so both
 commands below work in a fresh clone (run on commit 21ff986 with an empty HOME: `make test` passed
-69 tests and the logic checks, and `make sim` printed its seven readings in 48 minutes). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
+69 tests and the logic checks, and `make sim` printed its seven readings in 48 minutes). Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 pending list.
 
 Run the main job, a conversion sweep of the whole circuit at the typical corner, which prints each
