@@ -23,7 +23,19 @@ save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
 * run through a slow 3.3 V conversion (134 steps of up to 24 ns) and limit the step to 0.2 ns
 * With free steps the typical run stopped with a time step too small after its loss, with VS
 * near 1.2 V.
+* End the run 2 ns after the first tick that WIN loses once the loop has restarted at 460 ns,
+* so no time goes to steps after the loss. A run that ngspice ends early is written as it is
+* and fails in tavcodes.
+stop when time > 460n when v(tick) > 0.6 when v(win) < 0.6
 tran 0.5n 3.8u 0 0.2n
+let last = length(time) - 1
+if v(tick)[last] > 0.6 and v(win)[last] < 0.6
+  delete all
+  let ended = time[last] + 2n
+  stop when time > $&ended
+  resume
+  delete all
+end
 let vs = v(xdut.vs)
 wrdata discharge.dat v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) vs
 .endc

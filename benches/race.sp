@@ -21,7 +21,19 @@ save v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) v(xdut.vs)
 * run for 80 steps of the slow corner and limit the step to 0.2 ns
 * With free steps the slow race stopped with a time step too small in the middle of the
 * conversion, and the typical one after its loss, where VS is near 1.2 V.
+* End the run 2 ns after the first tick that WIN loses once the loop has restarted at 460 ns,
+* so no time goes to steps after the loss. A run that ngspice ends early is written as it is
+* and fails in tavcodes.
+stop when time > 460n when v(tick) > 0.6 when v(win) < 0.6
 tran 0.5n 2.4u 0 0.2n
+let last = length(time) - 1
+if v(tick)[last] > 0.6 and v(win)[last] < 0.6
+  delete all
+  let ended = time[last] + 2n
+  stop when time > $&ended
+  resume
+  delete all
+end
 let vs = v(xdut.vs)
 wrdata race.dat v(vddl) v(run) v(conv) v(samp_cal) v(samp_store) v(tick) v(win) vs
 .endc

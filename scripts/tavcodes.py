@@ -580,10 +580,11 @@ def race(trace):
     ticks = conversion["ticks"]
     v_end = trace.value("vs", ticks[conversion["n"]])
 
-    # Time WIN against TICK
+    # Time WIN against the ticks that tav_ctrl samples it on, up to the loss
+    # After the loss the controller leaves the conversion and no longer reads WIN.
     changes, _ = trace.edges("win")
     setups, holds = [], []
-    for t in ticks:
+    for t in ticks[: conversion["n"] + 1]:
         earlier = changes[changes < t]
         later = changes[changes > t]
         if earlier.size:
