@@ -187,8 +187,11 @@ tav_lshift extracted, unless the row names another run.
    * - DR25
      - CI does not fit a 2-core machine
      - serious
-     - not built yet
-     - the CPU time that .ci/run prints (not built yet; ci_time in signoff/pending)
+     - .ci/run prints its cores, CPU time and wall time; the race and discharge runs end 2 ns
+       after the loss; open, because the conversions of the point and sweep rows alone need
+       about 640 of the 1039 CPU-minutes of the 6775f36 run
+     - the CPU time that .ci/run prints: 1013 CPU-minutes and 8452 s in a clean-clone run of
+       commit 3d7c690 (ci_time in signoff/pending)
    * - DR26
      - numerical stops void lsb_3v3 at slow and two mismatch samples
      - serious
@@ -208,8 +211,10 @@ tav_lshift extracted, unless the row names another run.
    * - DR28
      - the wake figure measures the bench's schedule
      - serious
-     - not built yet
-     - not built yet
+     - the wake bench requests START with EN and steps the storage node to 3.3 V once the
+       calibration sample ends
+     - wake_time at slow: 6.86 us in ``signoff sim`` of the wake bench on commit 817f3b1 (3.36 us
+       at tt)
    * - DR29
      - WIN reaches tav_ctrl 0.26 ns before TICK at slow
      - serious
@@ -246,3 +251,8 @@ tav_lshift extracted, unless the row names another run.
      - own row idle_enabled, at most 30 nA at fast (idle bench in CI): 6.07 nA; the recharge
        from 0 V, 1.69 pC and 2.0 pJ at tt, comes from a scratch copy of the race deck on commit
        4f56785
+   * - DR34
+     - the README names no source impedance for VCAL
+     - serious
+     - a limit of use: VCAL from at most 1 kOhm, as in every bench
+     - the README's limits of use and block diagram (not simulated here)

@@ -786,3 +786,37 @@ With the level-armed hold-off, the start-up run at the crossing ss_cold_high sto
 "timestep too small" at 44.07 us in its eighth ramp case (storage node to 3 V, both sources from
 1 us), twice at the same point. The device behind the stop is not found, and the stop is listed
 in signoff/pending.
+
+Whole-circuit runs at ngspice's XSPICE tolerance
+------------------------------------------------
+
+Failing case: a whole-circuit step costs about twice a core step. A copy of the point deck with one
+dangling adc_bridge took 9353 accepted time points over 400 ns at tt against 4377 without, the
+same count as the core deck at trtol 1. Cause: ngspice sets trtol to 1 in any circuit that holds an
+XSPICE instance, unless the variable xtrtol says otherwise. Tried: `set xtrtol=7` in the
+whole-circuit decks made the typical whole circuit 1.8 times faster over 400 ns (113 against
+202 CPU-s), but the wake deck stopped with a time step too small at 1.56 us at tt and 2.27 us at
+slow, and with a 0.2 ns step limit as well at 6.23 us at slow, and the slow sweep at 12.0 us.
+Fix: none yet; the whole-circuit decks keep trtol 1 (ci_time in signoff/pending). Runs: copies of
+the CI decks of commit 6775f36 by hand, and `signoff sim` of the wake and sweep decks.
+
+WIN setup read on ticks after the loss
+--------------------------------------
+
+Failing case: the race bench ran on for 2.4 us with CONV held high, and tavcodes timed WIN on
+every tick of that window, so the smallest setup could come from a tick after the loss, which
+tav_ctrl never reads: 3.05 ns at tt and 3.53 ns at slow in the CI run of commit 6775f36. Cause:
+the figure followed the deck's length, not the controller. Fix: tavcodes times WIN on the ticks
+up to the loss, and the deck stops 2 ns after it; the old traces then read 3.11 and 3.58 ns, as
+the stopped `signoff sim` runs of commit 817f3b1 do.
+
+Slow sweep past its time-out
+----------------------------
+
+Failing case: in a clean-clone CI run of commit 3d7c690 on 8 cores at 2.0 GHz, signoff stopped
+the slow sweep at its 120-minute time-out, past 19.7 of its 25.6 us, so err_all, err_1v8, err_3v0
+and code_1v6 had no slow value and tavsense ended in SIGNOFF FAIL. The clean-clone run of commit
+6775f36 on the same kind of machine had finished that run in 119 minutes. Cause: the sweep
+simulates about 740 loop steps at slow, and a whole-circuit step costs about 10 CPU-s there. Fix:
+the sweep's time-out is 180 minutes. Its run time itself is still open (ci_time in
+signoff/pending). Run: the slow sweep was not rerun with the new time-out.

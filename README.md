@@ -18,8 +18,8 @@ reading is under way, so an enabled converter leaks no more between readings tha
 ```
  VSTORE --1k-->+-----------+  VMAX   +-----------+
                | tav_maxsel|-------->| tav_lshift| x2 (store, cal)
- VCAL 2.5 V -->+-----------+         +-----------+
-      |               |                    | gate drive on VMAX
+ VCAL --<=1k-->+-----------+         +-----------+
+ 2.5 V|               |                    | gate drive on VMAX
       +-------------->+-------------+<-----+
                       | tav_sampler |  two hv transmission gates, Cs
                       +-------------+
@@ -57,14 +57,14 @@ for that bench.
 | raw codes at 3.3 / 2.5 / 1.6 V | 118 / 84 / 27 | 134 / 99 / 41 | 113 / 79 / 24 | 1.6 V at least 1 | sweep |
 | UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep |
 | energy of a 3.3 V reading | 89.5 pJ | 86.5 pJ | 101.3 pJ | 100 pJ at tt | sweep |
-| enable to first code at 3.3 V | - | 7.74 us | - | 12 us at slow | wake |
-| conversion of 3.3 V, sample start to VALID | - | 3.58 us | - | 6 us at slow | wake |
+| enable to first code at 3.3 V, START with EN | - | 6.86 us | - | 12 us at slow | wake (a) |
+| conversion of 3.3 V, sample start to VALID | - | 3.58 us | - | 6 us at slow | wake (a) |
 | calibrated error at 3.0 V, 30 mismatch samples | 29 at +2.0 mV, 1 at -21.8 mV | - | - | within 60 mV | point |
 | idle current, EN low | - | - | 6.06 nA | 30 nA at fast | idle |
 | idle current, EN high between readings | - | - | 6.07 nA | 30 nA at fast (own row) | idle |
 | V_end (VS at the first loss) | 1.2912 V | 1.1664 V | 1.3230 V | 1.6 V | race |
 | V_end with VDD12 at 1.32 V | 1.3853 V | 1.3927 V | 1.3230 V | 1.45 V (own row) | race |
-| WIN setup to TICK | 3.05 ns | 3.53 ns | 2.70 ns | 1.5 ns (own row) | race |
+| WIN setup to TICK, ticks up to the loss | 3.11 ns | 3.58 ns | 2.70 ns | 1.5 ns (own row) | race (a) |
 | LSB at 3.3 V | 26.23 mV | 25.87 mV | 26.73 mV | 30 mV | discharge |
 | k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | 7.741 / 7.771 / 7.768 / 7.806 / 7.839 | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
 | k_spread (largest over smallest k, less one) | 1.08 % | 1.26 % | 0.68 % | | discharge |
@@ -77,6 +77,15 @@ for that bench.
 | VMAX sag after 20 readings at 2.5 V | 39.5 mV | 36.8 mV | 44.3 mV | 50 mV (own row) | startup |
 | mutex done delay | 0.50 ns | 0.85 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex |
 | mutex energy of one race | 144 fJ | 117 fJ | 182 fJ | 190 fJ (tav_mutex) | blk_mutex |
+
+(a) From `signoff sim` runs of the race bench at every corner and of the wake bench at tt and
+slow on the decks of commit 817f3b1 (extracted drawn blocks, as in CI). With VDD12 at 1.32 V the
+race gave WIN setups of 2.66 and 2.44 ns at tt and slow. Its V_end, the discharge figures at
+every corner (the same `signoff sim` runs) and the slow wake's conversion time are the same as in
+the CI run above to every printed digit. The wake bench now requests its reading with EN and
+starts the storage node's 20 ns step to 3.3 V 2 ns after the calibration sample ends, so the
+figure is the controller's own wake, calibration and first reading; at tt it gave 3.36 us and
+1.75 us, with the first code reading 3.2766 V.
 
 | drawn block | area |
 |---|---|
@@ -106,12 +115,43 @@ gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and -300
 and fast, on the schematic before the cells were drawn.
 
 The CI run above took 4020 s and 467 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
-at. On this machine, with the other cores busy, `signoff sim` of the sweep at tt on commit
-ad0f807 took about 44 CPU-minutes (25.7 us simulated), the 30 holdoff samples on commit 4d4ec9b
-about 37 CPU-minutes, a race about 2 minutes and the slow wake on commit ad0f807 about
-21 minutes.
+at. `.ci/run` now prints the machine's cores, its own CPU time and its wall time. A clean-clone CI
+run of commit 6775f36, with the same sources, took 8435 s and 1039 CPU-minutes on a machine with 8
+slower cores (1995 MHz). Its run folders give the time of each run, one ngspice thread with the
+other cores busy, in minutes by bench:
+
+| bench | runs | minutes |
+|---|---|---|
+| point | 30 samples at tt | 451 |
+| sweep | tt, slow, fast | 301 (95, 119 and 87) |
+| race | 3 corners, and 3 at VDD12 1.32 V | 70 |
+| holdoff | 30 samples at fast | 69 |
+| discharge | 3 corners | 53 |
+| wake | slow | 48 |
+| startup | 3 corners | 45 |
+| backfeed, idle, lshift | 5 | 4 |
+
+On the same machine, with about eleven runs on its eight cores, the race runs that now end 2 ns
+after the loss took 33 minutes in all and the discharge runs 37, with the same figures. The
+wake at slow took 46 minutes. The point samples and the sweep, which are most of the time,
+simulate about 200 and 650 to 750 loop steps each, and a step costs about 4 CPU-seconds on the
+core and 9 in the whole circuit on that machine. In the run folders of commit 6775f36, 94
+percent of the time points of a point sample fall inside its two conversions (84 and 107 steps
+at tt), and about 70 percent of those of a sweep inside its eight. The conversions that the
+mismatch and sweep rows ask for therefore need about 640 CPU-minutes on that machine however the
+sample phases are cut, so the 200 CPU-minutes aimed at are out of reach of shorter runs while
+those rows stand.
+
+A clean-clone CI run of commit 3d7c690 on the same kind of machine took 8452 s and 1013
+CPU-minutes, and signoff stopped its slow sweep at the sweep's 120-minute time-out, which is now
+180 minutes.
 
 ## Limits of use
+
+Drive VCAL from a source of at most 1 kOhm, as every bench of this project does. In the 16-tick
+calibration sample Cs charges from VCAL, and so does VMAX while VSTORE is below VCAL. From a
+higher source impedance they do not settle within the sample, so n_cal comes out low and every
+calibrated code reads high.
 
 Keep VSTORE above 1.8 V (VCAL less 0.7 V) from START until VALID once it has been read above
 VCAL. The selector holds the choice that it made at the sample for the whole reading, so if
@@ -131,7 +171,8 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fai
 pending list.
 
 Run the main job, a conversion sweep of the whole circuit at the typical corner, which prints each
-input, its code and its calibrated error (about 45 CPU-minutes):
+input, its code and its calibrated error (one ngspice run, which took 95 and 100 minutes on 8
+cores at 2.0 GHz as the typical sweep of the clean-clone CI runs of 6775f36 and 3d7c690):
 
     make sim
 
