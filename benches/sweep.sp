@@ -52,6 +52,12 @@ save v(vddl) v(vstore_src) v(en) v(start) v(valid) v(under) v(ovf) v(samp_store)
 + v(vstore) v(vdd12) i(vdd12) v(xdut.xsel.gs) v(xdut.xsel.gc)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
+* take the truncation error at trtol 4
+* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE instances unless xtrtol is set. At 4
+* the sweeps gave the raw codes and errors of trtol 1 at every corner and an energy within 0.5 pJ,
+* and the slow one took 0.62 of the CPU time; at 7 the slow sweep stopped with a time step too
+* small at 2.81 us.
+set xtrtol=4
 * Start the record once the rails are up, because the logic outputs sit at half
 * the rail while it ramps.
 tran 0.5n $&stop 15n

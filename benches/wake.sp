@@ -17,9 +17,11 @@ VRECAL recal_src 0 0
 VSTART start_src 0 pwl 0 0 25n 0 25.2n {vdd} 45n {vdd} 45.2n 0
 
 .control
-* ngspice runs this circuit at trtol 1, its setting where XSPICE instances are present.
-* With set xtrtol=7 the slow wake stopped with a time step too small at 2.27 us, and with a
-* 0.2 ns step limit as well at 6.23 us, so the deck leaves it.
+* take the truncation error at trtol 4
+* ngspice lowers trtol from 7 to 1 in a circuit with XSPICE instances unless xtrtol is set. At 4
+* the slow wake took 0.66 of the CPU time of trtol 1, with its first code one step higher on an
+* input that lies between two codes; at 7 it stopped with a time step too small at 2.27 us.
+set xtrtol=4
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
