@@ -188,10 +188,10 @@ tav_lshift extracted, unless the row names another run.
      - CI does not fit a 2-core machine
      - serious
      - .ci/run prints its cores, CPU time and wall time; the race and discharge runs end 2 ns
-       after the loss; open, because the conversions of the point and sweep rows alone need
-       about 640 of the 1039 CPU-minutes of the 6775f36 run
-     - the CPU time that .ci/run prints: 1013 CPU-minutes and 8452 s in a clean-clone run of
-       commit 3d7c690 (ci_time in signoff/pending)
+       after the loss; the sweep and wake decks run at trtol 4; open, because the conversions of
+       the point and sweep rows alone need about 640 of the 1039 CPU-minutes of the 6775f36 run
+     - the CPU time that .ci/run prints: 350 CPU-minutes and 2715 s on 8 cores of an AMD EPYC in
+       a clean-clone run of commit 5b31152 (ci_time in signoff/pending)
    * - DR26
      - numerical stops void lsb_3v3 at slow and two mismatch samples
      - serious

@@ -827,5 +827,7 @@ the slow sweep at its 120-minute time-out, past 19.7 of its 25.6 us, so err_all,
 and code_1v6 had no slow value and tavsense ended in SIGNOFF FAIL. The clean-clone run of commit
 6775f36 on the same kind of machine had finished that run in 119 minutes. Cause: the sweep
 simulates about 740 loop steps at slow, and a whole-circuit step costs about 10 CPU-s there. Fix:
-the sweep's time-out is 180 minutes. Its run time itself is still open (ci_time in
-signoff/pending). Run: the slow sweep was not rerun with the new time-out.
+the sweep's time-out is 180 minutes, and the sweep deck runs at trtol 4 (the note on ngspice's
+XSPICE tolerance above). The slow sweep then took 30 minutes on 8 cores of an AMD EPYC in the
+clean-clone CI run of commit 5b31152; it was not rerun on the 2.0 GHz machine. The CI time as a
+whole is still open (ci_time in signoff/pending).

@@ -41,10 +41,12 @@ reading is under way, so an enabled converter leaks no more between readings tha
 
 ## Results
 
-Every figure below comes from one CI run of commit 21ff986 (`bash .ci/run` in a clean clone with
-an empty HOME: 4020 s of wall time and 467 CPU-minutes on 8 cores, ending in SIGNOFF OPEN for
-tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its line names another
-run. Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and
+Every figure below comes from one CI run of commit 5b31152 (`bash .ci/run` in a clean clone with
+an empty HOME: 2715 s of wall time and 350 CPU-minutes on 8 cores of an AMD EPYC, ending in
+SIGNOFF OPEN for tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its
+line names another run. That clone had no locked copy beside it, so signoff's lock item was not
+applicable there; signoff/tavsense.limits.toml was compared byte by byte with the locked copy
+instead (cmp). Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and
 the other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the
 whole-circuit benches. No figure comes from a model. A dash means that the corner is not judged
 for that bench.
@@ -56,15 +58,15 @@ for that bench.
 | calibrated error at 3.0 V | +2.0 mV | +26.0 mV | -21.8 mV | within 100 mV | sweep |
 | raw codes at 3.3 / 2.5 / 1.6 V | 118 / 84 / 27 | 134 / 99 / 41 | 113 / 79 / 24 | 1.6 V at least 1 | sweep |
 | UNDER at 1.0 and 0 V | 1 and 1 | 1 and 1 | 1 and 1 | | sweep |
-| energy of a 3.3 V reading | 89.5 pJ | 86.5 pJ | 101.3 pJ | 100 pJ at tt | sweep |
-| enable to first code at 3.3 V, START with EN | - | 6.86 us | - | 12 us at slow | wake (a) |
-| conversion of 3.3 V, sample start to VALID | - | 3.58 us | - | 6 us at slow | wake (a) |
+| energy of a 3.3 V reading | 89.6 pJ | 86.5 pJ | 101.7 pJ | 100 pJ at tt | sweep |
+| enable to first code at 3.3 V, START with EN | - | 6.87 us | - | 12 us at slow | wake (a) |
+| conversion of 3.3 V, sample start to VALID | - | 3.59 us | - | 6 us at slow | wake (a) |
 | calibrated error at 3.0 V, 30 mismatch samples | 29 at +2.0 mV, 1 at -21.8 mV | - | - | within 60 mV | point |
 | idle current, EN low | - | - | 6.06 nA | 30 nA at fast | idle |
 | idle current, EN high between readings | - | - | 6.07 nA | 30 nA at fast (own row) | idle |
 | V_end (VS at the first loss) | 1.2912 V | 1.1664 V | 1.3230 V | 1.6 V | race |
 | V_end with VDD12 at 1.32 V | 1.3853 V | 1.3927 V | 1.3230 V | 1.45 V (own row) | race |
-| WIN setup to TICK, ticks up to the loss | 3.11 ns | 3.58 ns | 2.70 ns | 1.5 ns (own row) | race (a) |
+| WIN setup to TICK, ticks up to the loss | 3.11 ns | 3.58 ns | 2.70 ns | 1.5 ns (own row) | race |
 | LSB at 3.3 V | 26.23 mV | 25.87 mV | 26.73 mV | 30 mV | discharge |
 | k at 1.6 / 2.0 / 2.5 / 3.0 / 3.3 V (x 1e-3) | 7.865 / 7.924 / 7.927 / 7.938 / 7.950 | 7.741 / 7.771 / 7.768 / 7.806 / 7.839 | 8.047 / 8.096 / 8.095 / 8.096 / 8.101 | | discharge |
 | k_spread (largest over smallest k, less one) | 1.08 % | 1.26 % | 0.68 % | | discharge |
@@ -78,14 +80,13 @@ for that bench.
 | mutex done delay | 0.50 ns | 0.85 ns | 0.34 ns | 1 ns (tav_mutex) | blk_mutex |
 | mutex energy of one race | 144 fJ | 117 fJ | 182 fJ | 190 fJ (tav_mutex) | blk_mutex |
 
-(a) From `signoff sim` runs of the race bench at every corner and of the wake bench at tt and
-slow on the decks of commit 817f3b1 (extracted drawn blocks, as in CI). With VDD12 at 1.32 V the
-race gave WIN setups of 2.66 and 2.44 ns at tt and slow. Its V_end, the discharge figures at
-every corner (the same `signoff sim` runs) and the slow wake's conversion time are the same as in
-the CI run above to every printed digit. The wake bench now requests its reading with EN and
-starts the storage node's 20 ns step to 3.3 V 2 ns after the calibration sample ends, so the
-figure is the controller's own wake, calibration and first reading; at tt it gave 3.36 us and
-1.75 us, with the first code reading 3.2766 V.
+(a) The wake bench requests its reading with EN and starts the storage node's 20 ns step to
+3.3 V 2 ns after the calibration sample ends, so the figure is the controller's own wake,
+calibration and first reading. A `signoff sim` run of the wake bench at tt on the decks of commit
+ffba9c1 gave 3.37 us and 1.75 us, with the first code reading 3.2766 V.
+
+With VDD12 at 1.32 V the race gave WIN setups of 2.66 and 2.44 ns at tt and slow in the same CI
+run.
 
 | drawn block | area |
 |---|---|
@@ -97,7 +98,8 @@ The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
 one code above their value (2.5 V reads code 1, +20 mV), and at tt and fast the 3.3 or 3.0 V
 input reads one code below.
 
-Of the 89.5 pJ of a 3.3 V reading at tt, 40.2 pJ come from the storage node, which recharges Cs
+Of the 89.5 pJ of a 3.3 V reading at tt in the CI run of commit 21ff986, whose whole-circuit
+decks ran at trtol 1, 40.2 pJ come from the storage node, which recharges Cs
 from V_end, and 49.3 pJ from VDD12: 5.0 pJ from START to the end of the 16-tick store sample and
 44.3 pJ over the 118 conversion steps. In a probed copy of the typical discharge run of commit
 27ebb36 on the extracted core (`scripts/energy_split.py`, 118 steps), a step draws 0.160 pJ in tav_mutex, 0.104 pJ in
@@ -114,37 +116,31 @@ corners (`make skew`) V_end stays between 1.064 and 1.490 V, and at the six cros
 gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and -300 mV at tt, slow
 and fast, on the schematic before the cells were drawn.
 
-The CI run above took 4020 s and 467 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
-at. `.ci/run` now prints the machine's cores, its own CPU time and its wall time. A clean-clone CI
-run of commit 6775f36, with the same sources, took 8435 s and 1039 CPU-minutes on a machine with 8
-slower cores (1995 MHz). Its run folders give the time of each run, one ngspice thread with the
-other cores busy, in minutes by bench:
+The CI run above took 2715 s and 350 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
+at. `.ci/run` prints the machine's cores, its own CPU time and its wall time. Its run folders
+give the time of each run, one ngspice thread with the other cores busy, in minutes by bench:
 
 | bench | runs | minutes |
 |---|---|---|
-| point | 30 samples at tt | 451 |
-| sweep | tt, slow, fast | 301 (95, 119 and 87) |
-| race | 3 corners, and 3 at VDD12 1.32 V | 70 |
-| holdoff | 30 samples at fast | 69 |
-| discharge | 3 corners | 53 |
-| wake | slow | 48 |
-| startup | 3 corners | 45 |
-| backfeed, idle, lshift | 5 | 4 |
+| point | 30 samples at tt | 184 |
+| sweep | tt, slow, fast | 81 (26, 30 and 24) |
+| holdoff | 30 samples at fast | 30 |
+| startup | 3 corners | 17 |
+| discharge | 3 corners | 13 |
+| wake | slow | 11 |
+| race | 3 corners, and 3 at VDD12 1.32 V | 10 |
+| backfeed, idle, lshift | 5 | 2 |
 
-On the same machine, with about eleven runs on its eight cores, the race runs that now end 2 ns
-after the loss took 33 minutes in all and the discharge runs 37, with the same figures. The
-wake at slow took 46 minutes. The point samples and the sweep, which are most of the time,
-simulate about 200 and 650 to 750 loop steps each, and a step costs about 4 CPU-seconds on the
-core and 9 in the whole circuit on that machine. In the run folders of commit 6775f36, 94
-percent of the time points of a point sample fall inside its two conversions (84 and 107 steps
-at tt), and about 70 percent of those of a sweep inside its eight. The conversions that the
-mismatch and sweep rows ask for therefore need about 640 CPU-minutes on that machine however the
-sample phases are cut, so the 200 CPU-minutes aimed at are out of reach of shorter runs while
-those rows stand.
-
-A clean-clone CI run of commit 3d7c690 on the same kind of machine took 8452 s and 1013
-CPU-minutes, and signoff stopped its slow sweep at the sweep's 120-minute time-out, which is now
-180 minutes.
+On 8 cores at 2.0 GHz, clean-clone CI runs of commits 6775f36 and 3d7c690, whose sweep and wake
+decks still ran at trtol 1, took 8435 and 8452 s and 1039 and 1013 CPU-minutes, over CI's 7200 s;
+their slow sweep took about two hours, and signoff stopped it at its 120-minute time-out in the
+run of 3d7c690. The sweep and wake decks now set trtol 4, which took 0.62 of the CPU time of
+trtol 1 in the slow sweep with the same codes (doc/failures.rst), and the sweep's time-out is
+180 minutes. The point samples and the sweeps are most of the time. In the run folders of commit
+6775f36, 94 percent of the time points of a point sample fall inside its two conversions (84 and
+107 steps at tt), and about 70 percent of those of a sweep inside its eight, so shortening the
+sample phases cannot bring the mismatch and sweep rows near 200 CPU-minutes while those rows
+stand.
 
 ## Limits of use
 
@@ -171,8 +167,9 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fai
 pending list.
 
 Run the main job, a conversion sweep of the whole circuit at the typical corner, which prints each
-input, its code and its calibrated error (one ngspice run, which took 95 and 100 minutes on 8
-cores at 2.0 GHz as the typical sweep of the clean-clone CI runs of 6775f36 and 3d7c690):
+input, its code and its calibrated error (one ngspice run, which took 26 minutes as the typical
+sweep of the CI run above, and 95 and 100 minutes at trtol 1 on 8 cores at 2.0 GHz in the
+clean-clone CI runs of 6775f36 and 3d7c690):
 
     make sim
 
