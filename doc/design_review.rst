@@ -182,7 +182,8 @@ tav_lshift extracted, unless the row names another run.
        with the hv corner and the cold and V_end at tt stays at 1.29 V; 16 sample ticks instead
        of 32; a leaner tav_mutex and tav_siggen (0.343 pJ a step from VDDA in a probed copy of the
        typical discharge run of commit 27ebb36)
-     - sweep e_conv_3v3_pj at tt: 89.5 pJ, about 91.5 pJ with VDDA recharged from 0 V (README);
+     - sweep e_conv_3v3_pj at tt: 89.5 pJ in the CI run of commit 21ff986 and 89.6 pJ in that of
+       commit 5b31152, about 91.5 pJ with VDDA recharged from 0 V (README);
        v_end_high_supply: 1.385, 1.393 and 1.323 V at tt, slow and fast with VDDA at 1.32 V
    * - DR25
      - CI does not fit a 2-core machine
@@ -213,8 +214,8 @@ tav_lshift extracted, unless the row names another run.
      - serious
      - the wake bench requests START with EN and steps the storage node to 3.3 V once the
        calibration sample ends
-     - wake_time at slow: 6.86 us in ``signoff sim`` of the wake bench on commit 817f3b1 (3.36 us
-       at tt)
+     - wake_time at slow: 6.87 us in the CI run of commit 5b31152 (3.37 us at tt in ``signoff
+       sim`` of the wake bench on commit ffba9c1)
    * - DR29
      - WIN reaches tav_ctrl 0.26 ns before TICK at slow
      - serious

@@ -41,15 +41,14 @@ reading is under way, so an enabled converter leaks no more between readings tha
 
 ## Results
 
-Every figure below comes from one CI run of commit 5b31152 (`bash .ci/run` in a clean clone with
-an empty HOME: 2715 s of wall time and 350 CPU-minutes on 8 cores of an AMD EPYC, ending in
-SIGNOFF OPEN for tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its
-line names another run. That clone had no locked copy beside it, so signoff's lock item was not
-applicable there; signoff/tavsense.limits.toml was compared byte by byte with the locked copy
-instead (cmp). Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and
-the other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the
-whole-circuit benches. No figure comes from a model. A dash means that the corner is not judged
-for that bench.
+Every figure below comes from one CI run of commit 5b31152 (`bash .ci/run` in a clean clone with an
+empty HOME: 2715 s of wall time and 350 CPU-minutes on 8 cores of an AMD EPYC, ending in SIGNOFF
+OPEN for tavsense and SIGNOFF PASS for tav_chains, tav_mutex and tav_lshift), unless its line names
+another run. That clone had no locked copy beside it, so signoff's lock item was not applicable
+there; signoff/tavsense.limits.toml was compared byte by byte with the locked copy instead (cmp).
+Every bench simulates tav_chains, tav_mutex and tav_lshift extracted from their layouts and the
+other blocks from their schematics, with tav_ctrl in Icarus through d_cosim in the whole-circuit
+benches. No figure comes from a model. A dash means that the corner is not judged for that bench.
 
 | figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
@@ -98,15 +97,15 @@ The largest errors are one code: at slow the 3.3, 3.0 and 2.5 V inputs read
 one code above their value (2.5 V reads code 1, +20 mV), and at tt and fast the 3.3 or 3.0 V
 input reads one code below.
 
-Of the 89.5 pJ of a 3.3 V reading at tt in the CI run of commit 21ff986, whose whole-circuit
-decks ran at trtol 1, 40.2 pJ come from the storage node, which recharges Cs
-from V_end, and 49.3 pJ from VDD12: 5.0 pJ from START to the end of the 16-tick store sample and
-44.3 pJ over the 118 conversion steps. In a probed copy of the typical discharge run of commit
-27ebb36 on the extracted core (`scripts/energy_split.py`, 118 steps), a step draws 0.160 pJ in tav_mutex, 0.104 pJ in
-tav_siggen and 0.079 pJ in tav_chains from VDDA, and 0.370 pJ from VDD12 in all. In the sweep the
-readings follow each other closely, so VDDA has barely decayed when a reading starts. A reading
-after a long pause also recharges VDDA from 0 V, about 2.0 pJ more at tt (1.69 pC from VDD12 in
-a scratch copy of the race deck on commit 4f56785, extracted core), or about 91.5 pJ in all.
+Of the 89.5 pJ of a 3.3 V reading at tt in the CI run of commit 21ff986, whose whole-circuit decks
+ran at trtol 1, 40.2 pJ come from the storage node, which recharges Cs from V_end, and 49.3 pJ from
+VDD12: 5.0 pJ from START to the end of the 16-tick store sample and 44.3 pJ over the 118 conversion
+steps. In a probed copy of the typical discharge run of commit 27ebb36 on the extracted core
+(`scripts/energy_split.py`, 118 steps), a step draws 0.160 pJ in tav_mutex, 0.104 pJ in tav_siggen
+and 0.079 pJ in tav_chains from VDDA, and 0.370 pJ from VDD12 in all. In the sweep the readings
+follow each other closely, so VDDA has barely decayed when a reading starts. A reading after a long
+pause also recharges VDDA from 0 V, about 2.0 pJ more at tt (1.69 pC from VDD12 in a scratch copy
+of the race deck on commit 4f56785, extracted core), or about 91.5 pJ in all.
 
 V_end moves with the 1.2 V rail: dV_end/dVDD12 is 0.78 V/V at tt and 0.94 V/V at slow (the race
 rows above), more than the 0.42 to 0.55 V/V of the earlier all-thin-oxide reference chain, whose
