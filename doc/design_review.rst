@@ -192,7 +192,8 @@ tav_lshift extracted, unless the row names another run.
        after the loss; the sweep and wake decks run at trtol 4; open, because the conversions of
        the point and sweep rows alone need about 640 of the 1039 CPU-minutes of the 6775f36 run
      - the CPU time that .ci/run prints: 350 CPU-minutes and 2715 s on 8 cores of an AMD EPYC in
-       a clean-clone run of commit 5b31152 (ci_time in signoff/pending)
+       a clean-clone run of commit 5b31152, and 506 CPU-minutes and 3918 s in one of commit
+       e26ffcd on the same kind of machine (ci_time in signoff/pending)
    * - DR26
      - numerical stops void lsb_3v3 at slow and two mismatch samples
      - serious

@@ -116,8 +116,12 @@ gave err_recal_mv +55.7, +41.7 and -42.3 mV and err_stale_mv -257, -242 and -300
 and fast, on the schematic before the cells were drawn.
 
 The CI run above took 2715 s and 350 CPU-minutes, above the 30 minutes and 200 CPU-minutes aimed
-at. `.ci/run` prints the machine's cores, its own CPU time and its wall time. Its run folders
-give the time of each run, one ngspice thread with the other cores busy, in minutes by bench:
+at. A clean-clone CI run of commit e26ffcd, whose decks and scripts are those of 5b31152, printed
+the same figures on the same kind of machine but took 3918 s and 506 CPU-minutes, each bench
+about 1.4 times as long, so the time of a run moves with the machine's load as well as its kind.
+`.ci/run` prints the machine's cores, its own CPU time and its wall time. The run folders of the
+5b31152 run give the time of each run, one ngspice thread with the other cores busy, in minutes
+by bench:
 
 | bench | runs | minutes |
 |---|---|---|
