@@ -797,8 +797,8 @@ XSPICE instance, unless the variable xtrtol says otherwise. Tried: `set xtrtol=7
 whole-circuit decks made the typical whole circuit 1.8 times faster over 400 ns (113 against
 202 CPU-s), but the wake deck stopped with a time step too small at 1.56 us at tt and 2.27 us at
 slow, and with a 0.2 ns step limit as well at 6.23 us at slow, and the slow sweep at 12.0 us.
-With xtrtol 7 and `.option gmin=1e-10 rshunt=1e10` the slow sweep stopped at 2.81 us, and with a 0.2 ns
-step limit as well at 18.85 us; the typical and fast sweeps ran to their end, but the fast one
+With xtrtol 7 and `.option gmin=1e-10 rshunt=1e10` the slow sweep stopped at 2.81 us, and with a
+0.2 ns step limit as well at 18.85 us; the typical and fast sweeps ran to their end, but the fast one
 read the 3.3 and 1.6 V inputs one code lower and both energies came out about 1 pJ higher. Fix:
 the sweep and wake decks set xtrtol to 4. The sweeps then gave the raw codes and calibrated errors
 of trtol 1 at every corner, with energies within 0.5 pJ (89.6 pJ at tt), and took 2081 against
@@ -807,7 +807,8 @@ of trtol 1 at every corner, with energies within 0.5 pJ (89.6 pJ at tt), and too
 conversion times to 10 ns. Runs: copies of the CI decks of commit 6775f36 by hand, and `signoff
 sim` of the wake and sweep decks; the later trials were hand copies of the decks that `signoff
 sim` wrote on commit 097f441, against its slow sweep and wake at trtol 1 and the typical and fast
-sweeps of the CI run of commit 21ff986.
+sweeps of the CI run of commit 21ff986, all with tav_chains, tav_mutex and tav_lshift extracted
+and the other blocks from their schematics.
 
 WIN setup read on ticks after the loss
 --------------------------------------

@@ -82,7 +82,8 @@ benches. No figure comes from a model. A dash means that the corner is not judge
 (a) The wake bench requests its reading with EN and starts the storage node's 20 ns step to
 3.3 V 2 ns after the calibration sample ends, so the figure is the controller's own wake,
 calibration and first reading. A `signoff sim` run of the wake bench at tt on the decks of commit
-ffba9c1 gave 3.37 us and 1.75 us, with the first code reading 3.2766 V.
+ffba9c1, with the drawn blocks extracted as in CI, gave 3.37 us and 1.75 us, with the first code
+reading 3.2766 V.
 
 With VDD12 at 1.32 V the race gave WIN setups of 2.66 and 2.44 ns at tt and slow in the same CI
 run.
